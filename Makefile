@@ -1,0 +1,37 @@
+# Fiemux: charge-demultiplexing optical burst receiver for IHP SG13G2
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: help setup test pytest signoff receive tables netlist
+
+help: ## list the targets
+	@grep -E '^[a-z]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
+
+setup: ## install the packages that the project uses
+	@command -v iverilog >/dev/null || (apt-get update && apt-get install -y --no-install-recommends iverilog)
+	@command -v ngspice >/dev/null || (apt-get update && apt-get install -y --no-install-recommends ngspice)
+	@command -v verilator >/dev/null || (apt-get update && apt-get install -y --no-install-recommends verilator)
+	@command -v signoff >/dev/null || { echo "setup: the signoff command is not installed" >&2; exit 1; }
+	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "setup: PDK_ROOT does not hold ihp-sg13g2" >&2; exit 1; }
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+test: pytest signoff ## the check of every landing: pytest, then signoff run on each configuration
+
+pytest: ## the project's own tests
+	$(PYTHON) -m pytest -q tests
+
+signoff: ## signoff run, whole, on each configuration in signoff/
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+receive: ## the receive bench at tt, with its figures
+	signoff sim signoff/fiemux.toml receive --corner tt
+
+tables: ## rebuild the gm/ID tables from the kit's models
+	$(PYTHON) gmid/make_tables.py
+
+netlist: ## transistor counts and lonely nets of every subcircuit
+	$(PYTHON) scripts/netlist.py

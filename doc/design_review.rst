@@ -1,0 +1,180 @@
+Design review
+=============
+
+The plan was reviewed before design work, from the requirements and the plan alone, and a second
+reading of the plan added five cases. Each failing case below was worked by hand or with short
+simulations of the kit's transistors; the fix is the one the design now carries. "Covered by"
+names the bench, row or test that exercises the case, or says plainly that nothing does yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - 1
+     - ss_cold, 28 fC: a 1.5 kOhm sampling switch keeps f = 0.68 of a bit, a zero after ones
+       samples 9.0 fC
+     - serious
+     - sampling switches 40 um in four fingers, n-well at vreset (no back bias), about 0.2 kOhm
+       at ss_cold; drains on the photodiode node counted in a
+     - row sampler_kept_share (sampler bench) at every corner; receive at every corner
+   * - 2
+     - ss_cold, 28 fC: a slow reset leaves a third of the last sample
+     - serious
+     - reset switches as large as the sampling switches, tau about 0.9 ns in a 7.8 ns reset
+     - row sampler_residue (sampler bench, 36 fC sample) at every corner; receive with runs of ones
+   * - 3
+     - the trim search truncates: balance at 25.98 gives code 37 and 11.02 fC
+     - serious
+     - half-code unit on trim_search in every trim DAC
+     - none yet: the trim search is not built
+   * - 4
+     - vstep through rppd alone drifts 3.1% over temperature
+     - serious
+     - vstep through rppd with 12% rhigh, from a current proportional to kT/q over rsil
+     - row vstep_drift (vstep bench); met at tt and ff_cold, missed at ss (listed)
+   * - 5
+     - the DAC's load pulls vstep down 4.7%
+     - serious
+     - vstep set at 0.2306 V under the load of eight DACs at 125 MHz
+     - row vstep_loaded (vstep bench)
+   * - 6
+     - preamplifier pair out of saturation at 1.08 V and 85 C
+     - serious
+     - vreset about 0.7 V, two stages, operating points checked at 1.08 V and 85 C
+     - rows preamp_headroom and preamp_gain_drift (preamp bench); threshold row
+   * - 7
+     - a clock-gate cell on clk draws 1.6 to 2.2 uA in power-down
+     - serious
+     - a static nand2 with the inverted pwrdn is the only load on clk
+     - powerdown_current (receive bench)
+   * - 8
+     - 28 full-receiver transients take about 4 hours a landing
+     - serious
+     - one receive run a corner with both charges, one threshold run a mismatch sample, under
+       1100 transistors (1095 now)
+     - CI log; transistor count by scripts/netlist.py and its test; run times in the README
+   * - 9
+     - balance code 0 is not flagged
+     - minor
+     - out_of_range at balance code 0 and above 51
+     - none yet: the trim search is not built
+   * - 10
+     - noise quoted in sampled charge reads low
+     - minor
+     - noise quoted input-referred, sampled-charge noise divided by f
+     - noise bench prints both
+   * - 11
+     - one stage cannot give a gain near 10
+     - serious
+     - two resistor-loaded stages, the second at a third of the current
+     - rows preamp_headroom and preamp_gain_drift
+   * - 12
+     - codes changed at the word edge make trim read a stale word
+     - serious
+     - trim_sar changes a channel's code in its reset phase and reads its decision six bits later
+     - none yet: the trim search is not built
+   * - 13
+     - a rising DAC step puts the threshold at -12 fC
+     - serious
+     - units rest at vstep through NMOS switches and step down to vss
+     - row dac_step_sign (trimdac bench); receive at tt
+   * - 14
+     - a DAC step 100 ps ahead of the switch moves 9% of its charge to the next channel
+     - serious
+     - the DAC steps at the falling clock edge inside phase k+1
+     - row dac_diode_charge (trimdac bench) at every corner
+   * - 15
+     - trim decisions near balance carry 0.5 fC rms on silicon
+     - minor
+     - majority of VOTES decisions a bit
+     - none yet: the trim search is not built
+   * - 16
+     - no start rule for the trim, no rule for power-down during it
+     - serious
+     - search starts at least 1 us after release and restarts after any power-down
+     - none yet: the trim search is not built
+   * - 17
+     - ngspice reset drops option temp, so a trim can run at the corner's temperature
+     - serious
+     - temperature and supply set again after every reset, and printed beside the figures
+     - threshold bench prints them at each extreme
+   * - 18
+     - ibias_trim scales the threshold
+     - minor
+     - ibias_trim is the absolute adjustment at test, at mid-code in every bench
+     - every bench holds code 4
+   * - 19
+     - a 32 um single-finger PMOS reads 1.19 kOhm at ss_cold
+     - minor
+     - fingers of at most 10 um everywhere, including the gm/ID tables
+     - gmid/make_tables.py; row sampler_kept_share
+   * - 20
+     - the non-overlap gap cannot be held to 100 to 200 ps
+     - minor
+     - the gap is one inverter plus the switch's threshold on the gate edge; measured 0.11 ns at
+       tt and 0.13 ns at ss_cold
+     - row sampler_kept_share at ff_cold and ss_cold
+   * - 21
+     - wake leaves out the sampling array
+     - serious
+     - vreset follower sized to restore 74 pF within 400 ns; the array waits at vdd in power-down
+     - row vreset_restore (bias bench); wake_time (receive bench)
+   * - 22
+     - a 1.14 um square MIM unit is under the 1.30 um2 minimum
+     - minor
+     - units of 1.15 um square (1.3225 um2, 2.17 fF)
+     - row dac_step_sign; DRC once drawn
+   * - 23
+     - slicer noise and corner threshold errors missing from the model
+     - serious
+     - the noise bench prints the slicer's share; the model will take it
+     - noise bench; the model is not built
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - 1
+     - a search restarted by power-down decides its MSB during the wake
+     - serious
+     - trim_sar will take pwrdn and wait at least 1 us after release before restarting
+     - none yet: the trim search is not built (listed)
+   * - 2
+     - trim_sar stays clocked in power-down and its current is not counted
+     - serious
+     - trim_sar's clock will be gated off outside a search, and its leakage added to the
+       power-down figure
+     - none yet: the trim search is not built (listed)
+   * - 3
+     - the vreset driver is budgeted for half the array's charge, in one direction
+     - serious
+     - in power-down every sampling and reset switch is closed and vreset is pulled to vdd, so
+       the array always wakes from vdd; the PMOS follower pulls down hard
+     - row vreset_restore (74 pF from vdd); wake_time (receive bench, which starts in
+       power-down)
+   * - 4
+     - adjusting ibias_trim after the search unbalances the channels
+     - minor
+     - the datasheet states that the search is rerun after any change of ibias_trim
+     - datasheet
+   * - 5
+     - light in power-down pulls the photodiode node below ground
+     - serious
+     - the closed switches hold the photodiode node at vdd through vreset in power-down
+     - none yet: no bench sends light in power-down

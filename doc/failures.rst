@@ -1,0 +1,186 @@
+Design failures
+===============
+
+Each failure met while designing, with its cause and fix. Figures are schematic simulations at
+the corner named.
+
+Phase generator
+---------------
+
+Slow switch edges
+   With an a221oi select, an inverter and an inv_8 driver, the sampling switch of the channel
+   that ends opened 0.49 ns after the clock's rising edge at tt and 0.77 ns at ss_cold. The
+   first part of each bit then went to the previous channel, which costs about
+   (1 - a)^2 d/T of the kept share. Cause: a 3-high PMOS stack in the select, and the latches
+   loading clk_b. Fix: the latches take their own clock inverter, the select is an a22oi and
+   power-down enters in a nand2_2, giving 0.39 ns at tt and 0.63 ns at ss_cold. A
+   nand2-nand2-nand3 select was tried and was slower (0.60 and 0.97 ns) with the gap inverted
+   at ss_cold.
+
+A dangling select input
+   Channel 6's select was left on the net p6 after the ring's sixth output had been renamed
+   word_clk. p6 floated high, so channel 6 closed in every clock-low half and drained the
+   array into vreset: the kept share read 0.50 and a run of ones lost 12% of its charge.
+   Fix: the select reads word_clk. scripts/netlist.py now lists every net that reaches one
+   pin, and a test runs it on every subcircuit.
+
+Transistor budget
+   The first complete netlist had 1111 transistors against the limit of 1100. Fix: one inv_16
+   drives a channel's sampling switches and the next channel's reset switches, with the same
+   timing as two inv_8, and the DAC returns at the falling edge inside the reset phase (nor3)
+   instead of its start (nor4). The return then has 4 ns, six time constants of the reset at
+   ss_cold, and the part it leaves is the same in every frame. The receiver has 1095.
+
+Trim DAC and vstep
+------------------
+
+Step of a code
+   The plan's vstep of 0.25 V on the least MIM unit (1.15 um square, 2.17 fF) gives 0.54 fC a
+   unit, 1.08 fC a code, so the twelve added codes would put the threshold at 13 fC. Fix:
+   the vstep leg carries 92 uA instead of 100 uA, for 0.2306 V under load and 0.5 fC a unit.
+
+Bias
+----
+
+Supply sensitivity of the core
+   With the 1:8 pair in NMOS the core current moved 1.3% from 1.08 to 1.32 V, because the
+   wide device sat under a single cascode whose drain follows vdd. Fix: the pair moved to
+   PMOS with a 1:1 NMOS mirror; a second NMOS cascode, biased from a resistor step, took the
+   remaining 0.8% down to about 0.1%.
+
+Temperature slope of the current
+   The PMOS pair works partly in moderate inversion, so with rsil alone the current fell 6%
+   from -40 to 85 C and the preamplifier gain would have drifted about 10%. Fix: 8% rppd in
+   the reference resistor keeps the current to kT/q over rsil within 1.6%.
+
+Mirror cascode in triode
+   At ff and 85 C vn fell to 0.31 V, the NMOS diode's cascode left saturation and the mirror
+   ratio rose 0.8%. Fix: a narrower mirror device (4 um) and a smaller cascode step.
+
+Slow wake
+   vp charged through the 21 kOhm cascode resistor into 3.6 pF of PMOS gates, and the
+   start-up overshoot held vstep 9% high for 300 ns. Fix: mirror PMOS length 0.25 um instead
+   of 0.5 um (cascodes unchanged) and a stronger start-up.
+
+vreset undershoot
+   After release the follower's gate fell to 0 V before the reference current arrived and
+   pulled vreset to 0.36 V, which took over 600 ns to recover. Fix: the gate resistor's switch
+   follows the start-up node instead of the inverted pwrdn.
+
+Slow restore of the array
+   A 40 um by 0.25 um follower in moderate inversion restored 74 pF in 404 to 504 ns. Fix: a
+   100 um by 0.13 um follower in weak inversion with 40 uA standing current: 241 to 373 ns.
+
+rhigh under its least length
+   The first vstep split used rhigh 0.76 um long, under the 0.96 um minimum. Fix: 5 um by
+   1.05 um.
+
+vstep drift at ss, open
+   At ss the reference's temperature slope is 0.75% steeper than at tt, which puts vstep's
+   spread at 0.77% against 0.35%. A larger rhigh share or a 0.5 um pair moves it only to 0.5
+   to 0.6% and costs margin at tt and ff, and wake time. Listed in signoff/pending.
+
+Preamplifier and slicer
+-----------------------
+
+Tail copies carrying 29% too much
+   Tails drawn as 10 um fingers (w=60u ng=6) carried 15.5 units instead of 12, because the
+   model's current per um depends on finger width and the vbn unit is one 5 um finger. Fix:
+   5 um fingers in every tail (ng=12 and ng=4).
+
+Gain drift with a plain PTAT bench bias
+   Fed with 10 uA times T/300.15 K, the gain drifted about 20% over temperature, because the
+   rsil loads drift +3100 ppm/K and the gain is their drop over n kT/q. The real reference
+   gives n kT/q over an rsil resistance. Fix: the benches feed the preamplifier by that law,
+   which brings the drift to 2.6 to 3.3%.
+
+Second pair out of headroom
+   With equal stage gains the second pair kept only 0.28 V at tt, 1.08 V and 85 C, because its
+   drain-source voltage is about its own vgs plus the first stage's drop less its own. Fix:
+   the first stage takes more of the gain (3.7 and 2.75), which gives 0.37 V.
+
+Slow settling at ss_hot
+   The first band-limit capacitors (0.6 pF across the first pair, 0.49 pF on each output) made
+   the preamplifier take 57 ns to settle to 0.1% at ss_hot, where the rsil loads are 18%
+   higher. Fix: 0.3 pF and 0.22 pF, 34 ns.
+
+Slicer hysteresis
+   With the StrongARM outputs on the upper (A) inputs of the NAND latch, the switching gate's
+   Miller charge held every decision for more than 8 mV. On the lower (B) inputs with 2 um
+   regeneration devices, the latch's state-dependent load still pulled each decision 3.4 mV
+   towards the opposite state. Fix: B inputs and 32 um cross-coupled pairs, under 0.3 mV.
+
+Slicer offset
+   Cross-coupled pairs at 0.13 um and a strong tail gave 8.6 mV rms. Fix: a 32 um by 1 um input
+   pair, 0.5 um and 0.25 um cross pairs and a 2.5 um tail, 2.4 mV rms over 30 samples.
+
+Slow resolution at ss_hot
+   The 0.5 um PMOS cross pair and a 2 um tail resolved 0.5 mV in 1.95 ns at ss_hot. Fix:
+   0.25 um PMOS and a 2.5 um tail, 1.68 ns.
+
+Time step on vbn
+   A mismatch sample stopped with "timestep too small" on vbn, which carried only one
+   preamplifier's gates. Fix: the bench loads vbn with the other seven preamplifiers' tails.
+
+Whole-receiver benches
+----------------------
+
+Icarus runs once a process
+   A second transient or a reset after a d_cosim run with Icarus prints "This VVP simulation
+   has already run and can not be reused", and the controller then gets no inputs. The
+   threshold bench needs four transients. Fix: the controller is built with Verilator
+   (ngspice vlnggen) in the run folder; Icarus still runs its own test.
+
+XSPICE slows the whole circuit
+   Any XSPICE device sets trtol to 1 for the whole circuit, and one extreme of the threshold
+   bench had not finished after 30 minutes. Fix: the deck sets xtrtol to the project's trtol.
+
+Bisection on input charge
+   Searching on the bit's charge and converting afterwards missed the threshold by up to
+   1.5 fC in a third to a half of the channels, because the neighbours' charges moved between
+   steps. Fix: each trial charge is set so that the sampled charge meets the target through a
+   nominal sharing kernel, with a margin of 1/16 of the bracket.
+
+A decision on the wrong side
+   On the receiver one early trial of channel 2 landed 0.128 fC on the wrong side of the later
+   decisions, which inverted the bracket. Fix: the threshold is the pair of neighbouring
+   sampled charges with the fewest decisions on the wrong side; the post script prints their
+   number and fails if the bracket is wider than 0.1 fC or a quarter of the decisions are on
+   the wrong side.
+
+Controller build
+   Verilator refused a 10-bit sum into a 9-bit output and the reserved word ``before``, and
+   mixing unsigned registers with signed numbers wrapped negative charges. Fix: explicit
+   widths, a new name, and integer conversion first.
+
+Time step of the bench stand-in
+   XSPICE d_dff adds its own 1 ns output delay, which moved the stand-in's samples and made a
+   false precursor in the kernel. Fix: explicit delays.
+
+Block benches
+-------------
+
+Maximum step
+   A transient written with a 10 ps print step ran with a 10 ps maximum step: 527 s for
+   460 ns of the front end. Fix: 0.2 ns.
+
+Operating point with the array floating
+   With pwrdn low and the ring empty every switch is open, gmin and source stepping fail, and
+   ngspice goes on from a transient operating point, which left the ring out of step with the
+   light (the kept share read 0.03). Initial conditions on the floating nodes let it converge
+   but started the array 0.08 V below vreset at ss_cold, and the follower took over 100 ns to
+   recover in its weak direction. Initial conditions that filled the ring, so that every
+   switch would be closed, left the flip-flops' inner latches inconsistent and the ring not
+   one-hot (a run of ones sampled half its charge). Fix: the block benches start in
+   power-down, where every switch is closed and the operating point is defined, release on a
+   falling clock edge as the receiver is used, and leave seven frames to the wake.
+
+Settling of the bias start-up
+   The start-up time read 177 or 233 ns depending on the step, because the reference current
+   leaves its 1% band briefly after first entering it. Fix: the release runs in its own
+   transient held to 0.5 ns steps.
+
+Control-block syntax
+   ``>`` and ``<`` in ``let`` and ``if`` are taken as redirections, and measured values do not
+   survive into the next transient's plot. Fix: ``gt`` and ``lt``, and values carried in
+   variables.
