@@ -11,26 +11,38 @@ rpwrdn pwrdn_source pwrdn 1k
 
 btemp temp_c 0 v=temper
 
+* At tt the step cap of 1 ns gave the figures of 0.2 ns in nine tenths of the time, and klu with
+* trtol=20 took a third off again with the decision-point signal 0.2% apart. trtol=20 with trap,
+* or with chgtol=1e-13, stopped on a time step too small.
+.options klu trtol=20
+
+* supply charge in power-down, integrated by the simulator's own rule, so that the current spikes
+* of the clock edges cancel as they do in the circuit (an average over the time points did not at
+* a 1 ns step); 1 pF gives 1 mV a femtocoulomb
+bcharge 0 supply_charge i = time < 101n ? -i(vsupply) : 0
+ccharge supply_charge 0 1p
+
 .control
 save data0 data1 data2 data3 data4 data5 data6 data7 word_clk
 save xdut.xch0.outp xdut.xch0.outn xdut.xch1.outp xdut.xch1.outn xdut.xch2.outp xdut.xch2.outn xdut.xch3.outp xdut.xch3.outn xdut.xch4.outp xdut.xch4.outn xdut.xch5.outp xdut.xch5.outn xdut.xch6.outp xdut.xch6.outn xdut.xch7.outp xdut.xch7.outn
-save vdd temp_c i(vsupply)
-tran 0.2n 3232n
+save vdd temp_c i(vsupply) supply_charge xdut.s0 xdut.r0
+tran 1n 3232n
 
 * power-down current with the clock running, and power over the counted bits (1106 to 3138 ns)
 let supply_power = -v(vdd)*i(vsupply)
-meas tran powerdown_a avg i(vsupply) from=20n to=100n
+meas tran charge_start find v(supply_charge) at=20n
+meas tran charge_end find v(supply_charge) at=100n
 meas tran receive_w avg supply_power from=1106n to=3138n
 meas tran supply_v avg v(vdd) from=1106n to=3138n
 meas tran temp_run find v(temp_c) at=1106n
-let powerdown_ua = -powerdown_a*1e6
+let powerdown_ua = (charge_end - charge_start)*1e-12/80e-9*1e6
 let power_mw = receive_w*1e3
 echo "powerdown_ua = $&powerdown_ua"
 echo "power_mw = $&power_mw"
 echo "vdd = $&supply_v"
 echo "temp = $&temp_run"
 
-* decisions and preamplifier outputs for receive_post.py, on the 0.2 ns grid
+* decisions and preamplifier outputs for receive_post.py, on the 1 ns grid
 linearize vdd data0 data1 data2 data3 data4 data5 data6 data7 word_clk xdut.xch0.outp xdut.xch0.outn xdut.xch1.outp xdut.xch1.outn xdut.xch2.outp xdut.xch2.outn xdut.xch3.outp xdut.xch3.outn xdut.xch4.outp xdut.xch4.outn xdut.xch5.outp xdut.xch5.outn xdut.xch6.outp xdut.xch6.outn xdut.xch7.outp xdut.xch7.outn
 set wr_singlescale
 set wr_vecnames
