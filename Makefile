@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: help setup test pytest signoff receive tables netlist
+.PHONY: help setup test pytest signoff receive plot tables netlist
 
 help: ## list the targets
 	@grep -E '^[a-z]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
@@ -29,6 +29,9 @@ signoff: ## signoff run, whole, on each configuration in signoff/
 
 receive: ## the receive bench at tt, with its figures
 	signoff sim signoff/fiemux.toml receive --corner tt
+
+plot: ## doc/receive_tt.png from the run folder of the last make receive
+	$(PYTHON) scripts/plot_receive.py build/signoff/fiemux.sim.receive/spec/receive/tt doc/receive_tt.png
 
 tables: ## rebuild the gm/ID tables from the kit's models
 	$(PYTHON) gmid/make_tables.py

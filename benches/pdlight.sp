@@ -22,7 +22,7 @@ rcode3 code3 0 1k
 rcode4 code4 0 1k
 rcode5 high code5 1k
 
-xdut vdd vss iph clk pwrdn trim_search ibias_trim0 ibias_trim1 ibias_trim2 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 data0 data1 data2 data3 data4 data5 data6 data7 word_clk fiemux
+xdut vdd vss iph clk pwrdn trim_search ibias_trim0 ibias_trim1 ibias_trim2 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 data0 data1 data2 data3 data4 data5 data6 data7 word_clk trim_clk fiemux
 
 cdata0 data0 0 5f
 cdata1 data1 0 5f
@@ -33,6 +33,8 @@ cdata5 data5 0 5f
 cdata6 data6 0 5f
 cdata7 data7 0 5f
 cword word_clk 0 5f
+* clock pins of the trim logic
+ctrim_clk trim_clk 0 20f
 
 
 * photodiode: 1 pF and 1.5 uA, the mean of a burst of 12 fC a bit

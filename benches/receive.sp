@@ -11,16 +11,12 @@ rpwrdn pwrdn_source pwrdn 1k
 
 btemp temp_c 0 v=temper
 
-* At tt the step cap of 1 ns gave the figures of 0.2 ns in nine tenths of the time, and klu with
-* trtol=20 took a third off again with the decision-point signal 0.2% apart. trtol=20 with trap,
-* or with chgtol=1e-13, stopped on a time step too small.
-.options klu trtol=20
-
 * supply charge in power-down, integrated by the simulator's own rule, so that the current spikes
 * of the clock edges cancel as they do in the circuit (an average over the time points did not at
-* a 1 ns step); 1 pF gives 1 mV a femtocoulomb
-bcharge 0 supply_charge i = time < 101n ? -i(vsupply) : 0
+* a 1 ns step); 1 pF gives 1 mV a femtocoulomb, and 1 GOhm gives the node a dc path
+bcharge 0 supply_charge i = (time > 10n && time < 101n) ? -i(vsupply) : 0
 ccharge supply_charge 0 1p
+rcharge supply_charge 0 1g
 
 .control
 save data0 data1 data2 data3 data4 data5 data6 data7 word_clk

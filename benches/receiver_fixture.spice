@@ -9,7 +9,7 @@ xdut vdd 0 iph clk pwrdn trim_search ibias_trim0 ibias_trim1 ibias_trim2
 + dac_code30 dac_code31 dac_code32 dac_code33 dac_code34 dac_code35
 + dac_code36 dac_code37 dac_code38 dac_code39 dac_code40 dac_code41
 + dac_code42 dac_code43 dac_code44 dac_code45 dac_code46 dac_code47
-+ data0 data1 data2 data3 data4 data5 data6 data7 word_clk fiemux
++ data0 data1 data2 data3 data4 data5 data6 data7 word_clk trim_clk fiemux
 
 vsupply vdd 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 2n 100p 100p 3.9n 8n)
@@ -54,3 +54,5 @@ cdata5 data5 0 5f
 cdata6 data6 0 5f
 cdata7 data7 0 5f
 cword_clk word_clk 0 5f
+* clock pins of the trim logic
+ctrim_clk trim_clk 0 20f

@@ -46,6 +46,9 @@ Ports
    * - ``word_clk``
      - out
      - rises at the start of phase 6, when the eight latches hold one frame
+   * - ``trim_clk``
+     - out
+     - the gated bit clock for the trim logic, low throughout power-down
 
 Operation
 ---------
@@ -72,7 +75,8 @@ phase ring is held empty. Every sampling and reset switch is closed and ``vreset
 ``vdd``, so the sampling array, the photodiode and its dummy wait at ``vdd``. Light during
 power-down draws its photocurrent from ``vdd`` and cannot pull ``iph`` below ground. The
 decision latches keep their last values, so the words of the first 600 ns after release are to
-be discarded. The trim codes are pins and are held by the user through power-down.
+be discarded. The trim codes are pins and are held by the user through power-down. ``trim_clk``
+stays low throughout power-down, so logic clocked by it does not toggle while the receiver sleeps.
 
 Trim
 ----

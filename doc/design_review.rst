@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work, from the requirements and the plan alone, and a second
-reading of the plan added five cases. Each failing case below was worked by hand or with short
+The plan was reviewed before design work, from the requirements and the plan alone. A second
+reading of the plan added five cases (24 to 28), and a review of their fixes five more (29 to 33). Each failing case below was worked by hand or with short
 simulations of the kit's transistors; the fix is the one the design now carries. "Covered by"
 names the bench, row or test that exercises the case, or says plainly that nothing does yet.
 
@@ -59,7 +59,7 @@ First review
      - 28 full-receiver transients take about 4 hours a landing
      - serious
      - one receive run a corner with both charges, one threshold run a mismatch sample, under
-       1100 transistors (1095 now)
+       1100 transistors (1001 now)
      - CI log; transistor count by scripts/netlist.py and its test; run times in the README
    * - 9
      - balance code 0 is not flagged
@@ -150,31 +150,81 @@ Second review
      - severity
      - fix or reason for none
      - covered by
-   * - 1
-     - a search restarted by power-down decides its MSB during the wake
+   * - 24
+     - a trim search restarted by power-down decides its MSB during the wake, so a channel
+       balancing at 25.5 ends at code 44 and 18.5 fC
      - serious
-     - trim_sar will take pwrdn and wait at least 1 us after release before restarting
-     - none yet: the trim search is not built (listed)
-   * - 2
-     - trim_sar stays clocked in power-down and its current is not counted
+     - trim_sar takes pwrdn and waits 128 clocks after release and after reset before its first
+       trial, restarting from the MSB
+     - none yet: trim_sar is not built, and its pending entry carries the rule
+   * - 25
+     - trim logic clocked on clk draws about 98 uA in power-down, which a d_cosim controller
+       never shows
      - serious
-     - trim_sar's clock will be gated off outside a search, and its leakage added to the
-       power-down figure
-     - none yet: the trim search is not built (listed)
-   * - 3
+     - trim_sar runs on trim_clk, which phases takes from the gated clock and holds low in
+       power-down, behind a clock gate that opens only during a search
+     - trim_clk is built and loaded with 20 fF in every receiver bench, so powerdown_current
+       includes its driver; the flow's leakage figure waits for trim_sar (listed)
+   * - 26
      - the vreset driver is budgeted for half the array's charge, in one direction
      - serious
-     - in power-down every sampling and reset switch is closed and vreset is pulled to vdd, so
-       the array always wakes from vdd; the PMOS follower pulls down hard
-     - row vreset_restore (74 pF from vdd); wake_time (receive bench, which starts in
-       power-down)
-   * - 4
-     - adjusting ibias_trim after the search unbalances the channels
-     - minor
-     - the datasheet states that the search is rerun after any change of ibias_trim
-     - datasheet
-   * - 5
-     - light in power-down pulls the photodiode node below ground
+     - superseded by 29 and 30: the array rests at vdd in power-down and the PMOS follower pulls
+       it down at release
+     - rows vreset_restore (74 pF from vdd) and bias_wake; wake_time, whose bench starts in
+       power-down
+   * - 27
+     - ibias_trim changed after the search unbalances the channels
      - serious
-     - the closed switches hold the photodiode node at vdd through vreset in power-down
-     - none yet: no bench sends light in power-down
+     - the trim search is run again after any change of ibias_trim, which then stays fixed
+     - datasheet, trim procedure; every bench holds ibias_trim at code 4
+   * - 28
+     - light in power-down pulls the photodiode node below vss, about 1.8 V across a sampling
+       switch's gate oxide
+     - serious
+     - today every sampling and reset switch is closed in power-down, so iph is held at vdd
+       through the array and vreset; the NMOS clamps to vss and the open sampling switches of
+       the later plan are not built yet (listed)
+     - row powerdown_light_oxide (pdlight bench, 1.5 uA of light in power-down) at every corner
+
+Review of the second review's fixes
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - 29
+     - an NMOS follower cannot make 0.7 V from 1.08 V at -40 C
+     - serious
+     - vreset from a 100 um PMOS follower in its own n-well, its gate set by a replica from the
+       reference
+     - row vreset_level (bias bench) at every corner; wake_time
+   * - 30
+     - the array has no fixed rest in power-down
+     - serious
+     - vreset is pulled to vdd and the reset switches are closed in power-down, so the array rests
+       at vdd after any sleep
+     - rows vreset_restore and bias_wake; wake_time, whose bench starts in power-down
+   * - 31
+     - trim_sar samples word_clk in a race with trim_clk
+     - serious
+     - word_clk is sampled on the falling edge of trim_clk and data on the rising edge
+     - none yet: trim_sar is not built (listed)
+   * - 32
+     - trim_sar cannot see pwrdn on a clock that stops in power-down
+     - serious
+     - pwrdn clears the search state and the wait counter asynchronously, never the codes, and
+       its release is synchronised by two flip-flops on trim_clk
+     - none yet: trim_sar is not built (listed)
+   * - 33
+     - the clamps open at release before vreset has restored the array
+     - minor
+     - a release counter holds the power-down switch state for ten frames; not built yet (listed).
+       Without clamps the case does not arise today, because iph leaves power-down at vdd and a
+       sampling switch holds it from the first clock edge
+     - none yet for the counter; row powerdown_light_oxide covers power-down only

@@ -1,7 +1,7 @@
 * fiemux receiver
-.subckt fiemux vdd vss iph clk pwrdn trim_search ibias_trim0 ibias_trim1 ibias_trim2 dac_code0 dac_code1 dac_code2 dac_code3 dac_code4 dac_code5 dac_code6 dac_code7 dac_code8 dac_code9 dac_code10 dac_code11 dac_code12 dac_code13 dac_code14 dac_code15 dac_code16 dac_code17 dac_code18 dac_code19 dac_code20 dac_code21 dac_code22 dac_code23 dac_code24 dac_code25 dac_code26 dac_code27 dac_code28 dac_code29 dac_code30 dac_code31 dac_code32 dac_code33 dac_code34 dac_code35 dac_code36 dac_code37 dac_code38 dac_code39 dac_code40 dac_code41 dac_code42 dac_code43 dac_code44 dac_code45 dac_code46 dac_code47 data0 data1 data2 data3 data4 data5 data6 data7 word_clk
+.subckt fiemux vdd vss iph clk pwrdn trim_search ibias_trim0 ibias_trim1 ibias_trim2 dac_code0 dac_code1 dac_code2 dac_code3 dac_code4 dac_code5 dac_code6 dac_code7 dac_code8 dac_code9 dac_code10 dac_code11 dac_code12 dac_code13 dac_code14 dac_code15 dac_code16 dac_code17 dac_code18 dac_code19 dac_code20 dac_code21 dac_code22 dac_code23 dac_code24 dac_code25 dac_code26 dac_code27 dac_code28 dac_code29 dac_code30 dac_code31 dac_code32 dac_code33 dac_code34 dac_code35 dac_code36 dac_code37 dac_code38 dac_code39 dac_code40 dac_code41 dac_code42 dac_code43 dac_code44 dac_code45 dac_code46 dac_code47 data0 data1 data2 data3 data4 data5 data6 data7 word_clk trim_clk
 xbias vdd vss pwrdn ibias_trim0 ibias_trim1 ibias_trim2 vbn vstep vreset bias
-xphases vdd vss clk pwrdn sw_b0 sw_b1 sw_b2 sw_b3 sw_b4 sw_b5 sw_b6 sw_b7 step0 step1 step2 step3 step4 step5 step6 step7 rest0 rest1 rest2 rest3 rest4 rest5 rest6 rest7 strobe0 strobe1 strobe2 strobe3 strobe4 strobe5 strobe6 strobe7 word_clk phases
+xphases vdd vss clk pwrdn sw_b0 sw_b1 sw_b2 sw_b3 sw_b4 sw_b5 sw_b6 sw_b7 step0 step1 step2 step3 step4 step5 step6 step7 rest0 rest1 rest2 rest3 rest4 rest5 rest6 rest7 strobe0 strobe1 strobe2 strobe3 strobe4 strobe5 strobe6 strobe7 word_clk trim_clk phases
 xsampler vss iph vreset sw_b0 sw_b1 sw_b2 sw_b3 sw_b4 sw_b5 sw_b6 sw_b7 s0 s1 s2 s3 s4 s5 s6 s7 r0 r1 r2 r3 r4 r5 r6 r7 sampler
 
 xch0 vdd vss s0 r0 vbn vstep step0 rest0 strobe0 trim_search dac_code0 dac_code1 dac_code2 dac_code3 dac_code4 dac_code5 data0 channel

@@ -1,5 +1,5 @@
 * phase generator
-.subckt phases vdd vss clk pwrdn sw_b0 sw_b1 sw_b2 sw_b3 sw_b4 sw_b5 sw_b6 sw_b7 step0 step1 step2 step3 step4 step5 step6 step7 rest0 rest1 rest2 rest3 rest4 rest5 rest6 rest7 strobe0 strobe1 strobe2 strobe3 strobe4 strobe5 strobe6 strobe7 word_clk
+.subckt phases vdd vss clk pwrdn sw_b0 sw_b1 sw_b2 sw_b3 sw_b4 sw_b5 sw_b6 sw_b7 step0 step1 step2 step3 step4 step5 step6 step7 rest0 rest1 rest2 rest3 rest4 rest5 rest6 rest7 strobe0 strobe1 strobe2 strobe3 strobe4 strobe5 strobe6 strobe7 word_clk trim_clk
 
 * clock gate, the only load on clk
 xpwrdn pwrdn_b pwrdn vdd vss sg13g2_inv_1
@@ -7,6 +7,8 @@ xgate clk_b clk pwrdn_b vdd vss sg13g2_nand2_2
 xgclk gclk clk_b vdd vss sg13g2_inv_4
 * the latches take their own copy, so clk_b carries only the switch selects
 xlclk latch_clk gclk vdd vss sg13g2_inv_2
+* trim logic clock, low in power-down like gclk
+xtclk trim_clk latch_clk vdd vss sg13g2_inv_2
 
 * one-hot ring
 * Each stage is a master latch, transparent while clk is low, and a slave,
