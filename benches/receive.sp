@@ -22,7 +22,7 @@ rcharge supply_charge 0 1g
 save data0 data1 data2 data3 data4 data5 data6 data7 word_clk
 save xdut.xch0.outp xdut.xch0.outn xdut.xch1.outp xdut.xch1.outn xdut.xch2.outp xdut.xch2.outn xdut.xch3.outp xdut.xch3.outn xdut.xch4.outp xdut.xch4.outn xdut.xch5.outp xdut.xch5.outn xdut.xch6.outp xdut.xch6.outn xdut.xch7.outp xdut.xch7.outn
 save vdd temp_c i(vsupply) supply_charge xdut.s0 xdut.r0
-tran 1n 3232n
+tran 0.2n 3232n
 
 * power-down current with the clock running, and power over the counted bits (1106 to 3138 ns)
 let supply_power = -v(vdd)*i(vsupply)
@@ -38,7 +38,7 @@ echo "power_mw = $&power_mw"
 echo "vdd = $&supply_v"
 echo "temp = $&temp_run"
 
-* decisions and preamplifier outputs for receive_post.py, on the 1 ns grid
+* decisions and preamplifier outputs for receive_post.py, on the 0.2 ns grid
 linearize vdd data0 data1 data2 data3 data4 data5 data6 data7 word_clk xdut.xch0.outp xdut.xch0.outn xdut.xch1.outp xdut.xch1.outn xdut.xch2.outp xdut.xch2.outn xdut.xch3.outp xdut.xch3.outn xdut.xch4.outp xdut.xch4.outn xdut.xch5.outp xdut.xch5.outn xdut.xch6.outp xdut.xch6.outn xdut.xch7.outp xdut.xch7.outn
 set wr_singlescale
 set wr_vecnames

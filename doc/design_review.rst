@@ -59,7 +59,7 @@ First review
      - 28 full-receiver transients take about 4 hours a landing
      - serious
      - one receive run a corner with both charges, one threshold run a mismatch sample, under
-       1100 transistors (1001 now)
+       1100 transistors (1097 now)
      - CI log; transistor count by scripts/netlist.py and its test; run times in the README
    * - 9
      - balance code 0 is not flagged

@@ -29,7 +29,26 @@ Transistor budget
    drives a channel's sampling switches and the next channel's reset switches, with the same
    timing as two inv_8, and the DAC returns at the falling edge inside the reset phase (nor3)
    instead of its start (nor4). The return then has 4 ns, six time constants of the reset at
-   ss_cold, and the part it leaves is the same in every frame. The receiver has 1095.
+   ss_cold, and the part it leaves is the same in every frame. The receiver has 1095. With the
+   trim_clk driver it has 1097.
+
+Ring of latches
+   Each ring flip-flop was replaced by a slave latch behind the strobe latch, which is already
+   the flip-flop's master, for 1001 transistors. The sampler bench gave the same kept share and
+   residue at tt, but the operating point failed at ss_cold in the sampler and pdlight benches.
+   The first master latches inject, which is high in power-down, so channel 1's strobe was high
+   and its StrongARM sat in evaluation at the operating point. Fix: the flip-flop ring is back.
+   A separate master for inject would keep the strobe low for 18 transistors more and has not
+   been tried.
+
+Reset residue, open
+   The sampler bench reads 0.177% of a 36 fC sample left one frame later at tt, against 0.1%,
+   with the phase ring before and after its change to latches (0.1768% and 0.1773%). The reset
+   switch's own time constant leaves about 0.02%. The strobe falls in the middle of the reset
+   phase, and the slicer's precharge then kicks the preamplifier input with a charge that depends
+   on the last decision, which four nanoseconds of reset at 0.9 ns leave at about 1%. This is the
+   suspected cause and has not been simulated on its own. A strobe that ends at the start of the
+   reset phase would leave the whole eight nanoseconds.
 
 Trim DAC and vstep
 ------------------
@@ -156,6 +175,27 @@ Controller build
 Time step of the bench stand-in
    XSPICE d_dff adds its own 1 ns output delay, which moved the stand-in's samples and made a
    false precursor in the kernel. Fix: explicit delays.
+
+Power-down current read from time points
+   With the receive bench's step capped at 1 ns instead of 0.2 ns, the average of the supply
+   current over its time points read 37 uA in power-down against 0.35 uA, because the clock
+   edges' current spikes were sampled unevenly. Fix: the bench integrates the supply current into
+   a 1 pF node with the simulator's own rule and reads the charge drawn over 80 ns. The node first
+   had no dc path and made the operating point singular, so it has 1 GOhm to ground and the
+   current is switched in after 10 ns.
+
+Step cap of 1 ns
+   Capping the receive bench's step at 1 ns instead of 0.2 ns took the run at tt from 49.9 to
+   49.7 CPU minutes with the same figures, because the clock and switch edges set the steps. At
+   ff_cold, in a run with the ring of latches, it stopped on a time step too small at the
+   inverted pwrdn node of the bias block just after release. Fix: the bench keeps 0.2 ns.
+
+Looser tolerances stop the receive run
+   trtol=20 with klu took a third off the receive run at tt with the same bit errors and a
+   decision-point signal 0.2% apart, but stopped on a time step too small at the inverted pwrdn
+   node of the bias block 0.3 us into the run at ss_cold. trtol=20 with the trapezoidal rule
+   stopped there at tt, as did klu with abstol=1e-10 and chgtol=1e-13. Fix: the receiver benches
+   keep the default tolerances with method=gear.
 
 Block benches
 -------------

@@ -10,16 +10,26 @@ xlclk latch_clk gclk vdd vss sg13g2_inv_2
 * trim logic clock, low in power-down like gclk
 xtclk trim_clk latch_clk vdd vss sg13g2_inv_2
 
-* one-hot ring
-* Each stage is a master latch, transparent while clk is low, and a slave,
-* transparent while it is high. The master after p<k-1> is high from the
-* falling edge inside phase k-1 to the one inside phase k, so it also serves
-* as channel k+1's strobe and its net is strobe<k+1>. A one is injected only
-* when p0 to p6 are all low, so any state decays to one-hot within eight
-* clocks. p6 is word_clk itself.
-* The masters close one inverter after the slaves open, well inside a slave's
-* 0.15 ns from data to output, and open only after the slaves have closed.
-xhalf0 strobe1 inject latch_clk vdd vss sg13g2_dlhq_1
+* one-hot ring on rising edges
+* A one is injected only when p0 to p6 are all low, so any state decays to
+* one-hot within eight clocks. p6 is word_clk itself.
+xring0 p0 gclk inject pwrdn_b vdd vss sg13g2_dfrbpq_1
+xring1 p1 gclk p0 pwrdn_b vdd vss sg13g2_dfrbpq_1
+xring2 p2 gclk p1 pwrdn_b vdd vss sg13g2_dfrbpq_1
+xring3 p3 gclk p2 pwrdn_b vdd vss sg13g2_dfrbpq_1
+xring4 p4 gclk p3 pwrdn_b vdd vss sg13g2_dfrbpq_1
+xring5 p5 gclk p4 pwrdn_b vdd vss sg13g2_dfrbpq_1
+xring6 word_clk gclk p5 pwrdn_b vdd vss sg13g2_dfrbpq_1
+xring7 p7 gclk word_clk pwrdn_b vdd vss sg13g2_dfrbpq_1
+xinject0 low03 p0 p1 p2 p3 vdd vss sg13g2_nor4_1
+xinject1 low46 p4 p5 word_clk vdd vss sg13g2_nor3_1
+xinject inject low03 low46 vdd vss sg13g2_and2_1
+
+* latches on falling edges
+* The latch after p<k-1> is high from the falling edge inside phase k-1 to the
+* one inside phase k. It is channel k+1's strobe, so its net is strobe<k+1>.
+* Transparent while clk is low, which holds it at p<k-1> = 0 in power-down.
+xhalf0 strobe1 p7 latch_clk vdd vss sg13g2_dlhq_1
 xhalf1 strobe2 p0 latch_clk vdd vss sg13g2_dlhq_1
 xhalf2 strobe3 p1 latch_clk vdd vss sg13g2_dlhq_1
 xhalf3 strobe4 p2 latch_clk vdd vss sg13g2_dlhq_1
@@ -27,17 +37,6 @@ xhalf4 strobe5 p3 latch_clk vdd vss sg13g2_dlhq_1
 xhalf5 strobe6 p4 latch_clk vdd vss sg13g2_dlhq_1
 xhalf6 strobe7 p5 latch_clk vdd vss sg13g2_dlhq_1
 xhalf7 strobe0 word_clk latch_clk vdd vss sg13g2_dlhq_1
-xring0 p0 strobe1 gclk pwrdn_b vdd vss sg13g2_dlhrq_1
-xring1 p1 strobe2 gclk pwrdn_b vdd vss sg13g2_dlhrq_1
-xring2 p2 strobe3 gclk pwrdn_b vdd vss sg13g2_dlhrq_1
-xring3 p3 strobe4 gclk pwrdn_b vdd vss sg13g2_dlhrq_1
-xring4 p4 strobe5 gclk pwrdn_b vdd vss sg13g2_dlhrq_1
-xring5 p5 strobe6 gclk pwrdn_b vdd vss sg13g2_dlhrq_1
-xring6 word_clk strobe7 gclk pwrdn_b vdd vss sg13g2_dlhrq_1
-xring7 p7 strobe0 gclk pwrdn_b vdd vss sg13g2_dlhrq_1
-xinject0 low03 p0 p1 p2 p3 vdd vss sg13g2_nor4_1
-xinject1 low46 p4 p5 word_clk vdd vss sg13g2_nor3_1
-xinject inject low03 low46 vdd vss sg13g2_and2_1
 
 * sampling and reset switches
 * Channel k is on while the latch is high and clk high, or p<k> is high and
