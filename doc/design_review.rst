@@ -182,8 +182,9 @@ Second review
        switch's gate oxide
      - serious
      - today every sampling and reset switch is closed in power-down, so iph is held at vdd
-       through the array and vreset; the NMOS clamps to vss and the open sampling switches of
-       the later plan are not built yet (listed)
+       through the array and vreset. The NMOS clamps to vss and the open sampling switches of
+       the later plan are not landed (listed): in a trial iph dipped 16 mV below vss at release,
+       and at ff_cold the open switch's gate is at the 1.32 V limit itself
      - row powerdown_light_oxide (pdlight bench, 1.5 uA of light in power-down) at every corner
 
 Review of the second review's fixes

@@ -46,9 +46,18 @@ Reset residue, open
    with the phase ring before and after its change to latches (0.1768% and 0.1773%). The reset
    switch's own time constant leaves about 0.02%. The strobe falls in the middle of the reset
    phase, and the slicer's precharge then kicks the preamplifier input with a charge that depends
-   on the last decision, which four nanoseconds of reset at 0.9 ns leave at about 1%. This is the
-   suspected cause and has not been simulated on its own. A strobe that ends at the start of the
-   reset phase would leave the whole eight nanoseconds.
+   on the last decision. In a trial phase generator whose strobes ended earlier inside the reset
+   phase the residue fell only from 0.1765% to 0.1678%, so most of it has another cause, not yet
+   traced.
+
+Clamps to vss and the oxide row
+   A trial of the later power-down scheme (sampling switches open, reset switches closed, NMOS
+   clamps holding iph and the dummy node at vss, a ten-frame release hold) read 1.219 V across a
+   sampling switch's oxide at tt with 1.5 uA of light, with iph 16 mV below vss while it floats
+   for about 3 ns between the clamp opening and the first window. At ff_cold the gate sits at
+   vdd = 1.32 V, the limit itself, so any dip of iph below vss misses the row. The trial was not
+   landed; the power-down scheme with every switch closed keeps iph at vdd (1.32 V across the
+   oxide at ff_cold, 1.20 V at tt).
 
 Trim DAC and vstep
 ------------------
