@@ -45,15 +45,14 @@ channel, and the receive bench does not trim.
 | sampler_kept_share | 0.755 min | 0.7737 (a) | not run | not run | not run | sampler |
 | sampler_residue (%) | 0.1 | 0.177 (a, unmet) | not run | not run | not run | sampler |
 | powerdown_light_oxide (V) | 1.32 | 1.200 (b) | 1.080 (b) | 1.080 | 1.320 (b) | pdlight |
-| dac_step_sign | 1 min | 1 (a) | not run | not run | not run | trimdac |
-| dac_settling (ns) | 1 | 0.345 (c) | not run | not run | not run | trimdac |
-| dac_diode_charge (fC) | 0.05 | 0.108 (c, unmet) | not run | not run | not run | trimdac |
+| dac_step_sign | 1 min | 1 (b) | not run | not run | not run | trimdac |
+| dac_settling (ns) | 1 | 0.345 (b) | not run | not run | not run | trimdac |
+| dac_diode_charge (fC) | 0.05 | 0.108 (b, unmet) | not run | not run | not run | trimdac |
 | slicer_resolution (ns) | 2 | not run | 1.676 | not run | 0.739 | slicer |
 
 (a) At commit 3da7fbc, whose receiver differs from this one only by the trim_clk inverter; the
 power-down current there is the average over the time points at a 0.2 ns step. (b) With the
-phase ring built from latches (commit 222ddd1), whose power-down state equals this one's.
-(c) With the ring of latches and without trim_clk.
+phase ring built from latches (commit 222ddd1), which was later reverted (doc/failures.rst).
 The rows not shown were not run at this commit. `signoff run` runs every row at every corner,
 and the rows that are not met stand in signoff/pending with their figures.
 
