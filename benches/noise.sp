@@ -103,7 +103,7 @@ set noaskquit
 
 * kept share and node capacitances, from the receiver
 save v(vdd) v(xrx.s2) v(xrx.r2) v(iph) v(xrx.xsampler.dref)
-tran 0.2n 968.5n
+tran 0.1n 968.5n
 let held2 = v(xrx.r2) - v(xrx.s2)
 let diode = v(iph) - v(xrx.xsampler.dref)
 meas tran before2 find held2 at=581.5n

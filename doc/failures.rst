@@ -209,6 +209,12 @@ Looser tolerances stop the receive run
 Block benches
 -------------
 
+Time step too small in the noise bench
+   With trim_clk added, the noise bench's transient stopped at tt on a time step too small at
+   the clk node, 41 ns after release, at a 0.2 ns cap. The same transient ran through at a 0.1 ns
+   cap, and also with 1 fF instead of 20 fF on trim_clk, so the stop is numerical. Fix: the noise
+   bench caps its step at 0.1 ns.
+
 Maximum step
    A transient written with a 10 ps print step ran with a 10 ps maximum step: 527 s for
    460 ns of the front end. Fix: 0.2 ns.
