@@ -111,9 +111,11 @@ transistors).
 The looser settings gave the same bit errors and a decision-point signal 0.2% apart at tt, but
 trtol=20 stopped on a time step too small at ss_cold and with the trapezoidal rule, so the
 benches keep the default tolerances and a 0.2 ns cap (doc/failures.rst). The `minutes` of each
-bench in signoff/fiemux.toml are set above these runs: receive 90, threshold 150 (four
-transients of 1160 ns), noise 40, sampler 40 (about 15 measured), trimdac 30 (about 12), vstep 20
-(7 to 12), pdlight 15 (2 to 4), slicer 10 (about 1.5 a sample), bias and preamp 5 (under 1).
+bench in signoff/fiemux.toml are set above these runs, with room for a machine whose every core
+is busy: receive 100, threshold 150 (four transients of 1160 ns), noise 90 (one run at ss_cold
+did not finish in 40 wall minutes with eleven runs on eight cores), sampler 60 (15 to 30
+measured), trimdac 45 (12 to 18), vstep 20 (7 to 12), pdlight 15 (2 to 4), slicer 10 (about 1.5
+a sample), bias and preamp 5 (under 1).
 
 The whole `signoff run` of this commit had not been timed when this table was written.
 
