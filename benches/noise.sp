@@ -130,6 +130,8 @@ echo "diode_cap_pf = $&cdiode_pf"
 destroy all
 
 * probe at the output common mode
+* the transient's save list would otherwise leave the outputs out of this operating point
+save all
 op
 let cm = (v(outp) + v(outn))/2
 alterparam probe_cm = $&cm

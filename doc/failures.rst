@@ -209,6 +209,12 @@ Looser tolerances stop the receive run
 Block benches
 -------------
 
+Slicer probe at the wrong common mode
+   The noise bench's operating point after its transient kept the transient's save list, so the
+   preamplifier outputs were missing, alterparam failed, and the slicer's input pair was biased
+   at the default 0.9 V instead of the output common mode (1.04 V at tt). Fix: save all before
+   that operating point.
+
 Time step too small in the noise bench
    With trim_clk added, the noise bench's transient stopped at tt on a time step too small at
    the clk node, 41 ns after release, at a 0.2 ns cap. The same transient ran through at a 0.1 ns
