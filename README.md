@@ -42,17 +42,22 @@ channel, and the receive bench does not trim.
 | preamp_settling (ns) | 40 | 25.6 | 34.4 | 25.3 | 17.8 | preamp |
 | vstep_drift (%) | 0.35 | 0.245 | 0.771 (unmet) | 0.771 (unmet) | 0.298 | vstep |
 | vstep_loaded (V) | 0.219 to 0.242 at tt | 0.2303 | | | | vstep |
-| sampler_kept_share | 0.755 min | 0.7737 (a) | not run | not run | not run | sampler |
-| sampler_residue (%) | 0.1 | 0.177 (a, unmet) | not run | not run | not run | sampler |
+| sampler_kept_share | 0.755 min | 0.7737 (a) | not run | 0.7682 | not run | sampler |
+| sampler_residue (%) | 0.1 | 0.177 (a, unmet) | not run | 0.357 (unmet) | not run | sampler |
 | powerdown_light_oxide (V) | 1.32 | 1.200 (b) | 1.080 (b) | 1.080 | 1.320 (b) | pdlight |
-| dac_step_sign | 1 min | 1 (b) | not run | not run | not run | trimdac |
-| dac_settling (ns) | 1 | 0.345 (b) | not run | not run | not run | trimdac |
-| dac_diode_charge (fC) | 0.05 | 0.108 (b, unmet) | not run | not run | not run | trimdac |
+| dac_step_sign | 1 min | 1 (b) | not run | 1 | not run | trimdac |
+| dac_settling (ns) | 1 | 0.345 (b) | not run | 0.539 | not run | trimdac |
+| dac_diode_charge (fC) | 0.05 | 0.108 (b, unmet) | not run | 0.102 (unmet) | not run | trimdac |
 | slicer_resolution (ns) | 2 | not run | 1.676 | not run | 0.739 | slicer |
+| noise, input-referred (fC rms) | 0.8, stretch 0.6 | not measured (c) | 0.464 (c) | not measured (c) | 0.338 (c) | noise |
 
 (a) At commit 3da7fbc, whose receiver differs from this one only by the trim_clk inverter; the
 power-down current there is the average over the time points at a 0.2 ns step. (b) With the
 phase ring built from latches (commit 222ddd1), which was later reverted (doc/failures.rst).
+(c) From the whole `signoff run` of commit 994a0bc, in which the noise bench's slicer probe sat
+at 0.9 V instead of the preamplifier's output common mode and its transient stopped at tt on a
+time step too small; both are mended since (doc/failures.rst) and not yet rerun. At ss_cold the
+run had not ended when this table was written.
 The rows not shown were not run at this commit. `signoff run` runs every row at every corner,
 and the rows that are not met stand in signoff/pending with their figures.
 
