@@ -39,10 +39,10 @@ echo "vdd = $&supply_v"
 echo "temp = $&temp_run"
 
 * decisions and preamplifier outputs for receive_post.py, on the 0.2 ns grid
-linearize vdd data0 data1 data2 data3 data4 data5 data6 data7 word_clk xdut.xch0.outp xdut.xch0.outn xdut.xch1.outp xdut.xch1.outn xdut.xch2.outp xdut.xch2.outn xdut.xch3.outp xdut.xch3.outn xdut.xch4.outp xdut.xch4.outn xdut.xch5.outp xdut.xch5.outn xdut.xch6.outp xdut.xch6.outn xdut.xch7.outp xdut.xch7.outn
+linearize vdd xdut.s0 xdut.r0 data0 data1 data2 data3 data4 data5 data6 data7 word_clk xdut.xch0.outp xdut.xch0.outn xdut.xch1.outp xdut.xch1.outn xdut.xch2.outp xdut.xch2.outn xdut.xch3.outp xdut.xch3.outn xdut.xch4.outp xdut.xch4.outn xdut.xch5.outp xdut.xch5.outn xdut.xch6.outp xdut.xch6.outn xdut.xch7.outp xdut.xch7.outn
 set wr_singlescale
 set wr_vecnames
-wrdata receive.txt vdd data0 data1 data2 data3 data4 data5 data6 data7 word_clk xdut.xch0.outp xdut.xch0.outn xdut.xch1.outp xdut.xch1.outn xdut.xch2.outp xdut.xch2.outn xdut.xch3.outp xdut.xch3.outn xdut.xch4.outp xdut.xch4.outn xdut.xch5.outp xdut.xch5.outn xdut.xch6.outp xdut.xch6.outn xdut.xch7.outp xdut.xch7.outn
+wrdata receive.txt vdd xdut.s0 xdut.r0 data0 data1 data2 data3 data4 data5 data6 data7 word_clk xdut.xch0.outp xdut.xch0.outn xdut.xch1.outp xdut.xch1.outn xdut.xch2.outp xdut.xch2.outn xdut.xch3.outp xdut.xch3.outn xdut.xch4.outp xdut.xch4.outn xdut.xch5.outp xdut.xch5.outn xdut.xch6.outp xdut.xch6.outn xdut.xch7.outp xdut.xch7.outn
 .endc
 
 .end

@@ -18,7 +18,8 @@ import receive_pattern as pattern  # noqa: E402
 import vectors  # noqa: E402
 
 CHANNELS = 8
-NODES = ["vdd", "xdut.s0", "xdut.r0", "xdut.xch0.outp", "xdut.xch0.outn", *(f"data{k}" for k in range(CHANNELS))]
+NODES = ["vdd", "xdut.xch0.outp", "xdut.xch0.outn", *(f"data{k}" for k in range(CHANNELS))]
+SAMPLING = ["xdut.s0", "xdut.r0"]
 
 
 def plot(run, start_ns, frames, out):
@@ -36,8 +37,9 @@ def plot(run, start_ns, frames, out):
     sent = pattern.bits()
 
     figure, (sampling, preamp, decisions) = plt.subplots(3, 1, sharex=True, figsize=(8, 6.5))
-    sampling.plot(t, run["xdut.s0"][window], label="signal s0")
-    sampling.plot(t, run["xdut.r0"][window], label="reference r0")
+    if "xdut.s0" in run:
+        sampling.plot(t, run["xdut.s0"][window], label="signal s0")
+        sampling.plot(t, run["xdut.r0"][window], label="reference r0")
     sampling.set_ylabel("V")
     sampling.legend(loc="upper right", fontsize=8)
     sampling.set_title("channel 0, sampling capacitors")
@@ -72,7 +74,10 @@ def main(argv=None):
     parser.add_argument("--frames", type=int, default=4)
     args = parser.parse_args(argv)
     try:
-        run = vectors.read(args.folder / "receive.txt", NODES)
+        try:
+            run = vectors.read(args.folder / "receive.txt", NODES + SAMPLING)
+        except vectors.BenchDataError:
+            run = vectors.read(args.folder / "receive.txt", NODES)
         plot(run, args.start, args.frames, args.out)
     except vectors.BenchDataError as error:
         print(f"plot_receive: {error}", file=sys.stderr)

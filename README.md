@@ -29,11 +29,11 @@ channel, and the receive bench does not trim.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| receive_typical, prbs_errors: bit errors at 24 and 28 fC | 0 | 0 (a) | not run | not run | not run | receive |
-| wake_time (ns) | 1000 | 52 (a) | not run | not run | not run | receive |
-| receive_power (mW) | 2.4 at tt | 2.155 (a) | | | | receive |
-| powerdown_current (uA) | 2 at tt | 0.354 (a) | | | | receive |
-| decision-point signal at 24 fC (mV) | | 30.33 (a) | not run | not run | not run | receive |
+| receive_typical, prbs_errors: bit errors at 24 and 28 fC | 0 | 0 (c) | 0 (c) | not ended (c) | 0 (c) | receive |
+| wake_time (ns) | 1000 | 20 (c) | 76 (c) | not ended (c) | 60 (c) | receive |
+| receive_power (mW) | 2.4 at tt | 2.159 (c) | 1.645 (c) | | 2.841 (c) | receive |
+| powerdown_current (uA) | 2 at tt | 0.351 (c) | 0.930 (c) | | 0.152 (c) | receive |
+| decision-point signal at 24 fC (mV) | | 30.32 (c) | 26.27 (c) | not ended (c) | 33.00 (c) | receive |
 | bias_startup (ns) | 500 | 178 | 296 | 296 | 231 | bias |
 | vreset_restore (ns) | 400 | 316 | 378 | 246 | 247 | bias |
 | bias_supply (uA) | 200 at tt | 180 | | | | bias |
@@ -51,8 +51,7 @@ channel, and the receive bench does not trim.
 | slicer_resolution (ns) | 2 | not run | 1.676 | not run | 0.739 | slicer |
 | noise, input-referred (fC rms) | 0.8, stretch 0.6 | not measured (c) | 0.464 (c) | not measured (c) | 0.338 (c) | noise |
 
-(a) At commit 3da7fbc, whose receiver differs from this one only by the trim_clk inverter; the
-power-down current there is the average over the time points at a 0.2 ns step. (b) With the
+(a) At commit 3da7fbc, whose receiver differs from this one only by the trim_clk inverter. (b) With the
 phase ring built from latches (commit 222ddd1), which was later reverted (doc/failures.rst).
 (c) From the whole `signoff run` of commit 994a0bc, in which the noise bench's slicer probe sat
 at 0.9 V instead of the preamplifier's output common mode and its transient stopped at tt on a
@@ -63,7 +62,10 @@ and the rows that are not met stand in signoff/pending with their figures.
 
 The receiver has 1097 transistors (`make netlist`). At tt the decisions, the preamplifier output
 and the sampling capacitors of channel 0 look as below (doc/receive_tt.png, made by `make
-receive` and `make plot`).
+receive` and `make plot`; this one is from the tt run of the whole `signoff run` of commit 994a0bc,
+which did not yet write the sampling nodes).
+
+![receive at tt](doc/receive_tt.png)
 
 ## Blocks
 
