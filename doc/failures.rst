@@ -142,6 +142,17 @@ Slicer offset
    Cross-coupled pairs at 0.13 um and a strong tail gave 8.6 mV rms. Fix: a 32 um by 1 um input
    pair, 0.5 um and 0.25 um cross pairs and a 2.5 um tail, 2.4 mV rms over 30 samples.
 
+Gate-drain feedback onto the held input
+   The trimdac bench read the DAC step settled in 1.28 ns at ff_cold against 1 ns, where it had
+   read 0.35 ns at tt. The held input did not settle late from the DAC. It crept by 2.4% of the
+   step over the next 10 ns while the first stage's output moved, because the input pair's
+   gate-drain charge (80 um wide) feeds the output swing back onto the 4.6 pF node, and the
+   bench took its final value 3.5 ns after the step, in the middle of the creep. A stand-alone
+   deck of the preamplifier on two held 4 pF nodes (not kept in the project) gave 2.4% at tt,
+   2.3% at ss_hot, 2.2% at ss_cold and 2.5% at ff_cold. Fix: a 4.7 um cap_cmim from each input
+   to the first stage's opposite output, which leaves +0.05%, +0.3%, +0.3% and -0.2% on the same
+   bench. The preamplifier rows stay met (settling 25.9 ns at tt and 34.9 ns at ss_hot).
+
 Slow resolution at ss_hot
    The 0.5 um PMOS cross pair and a 2 um tail resolved 0.5 mV in 1.95 ns at ss_hot. Fix:
    0.25 um PMOS and a 2.5 um tail, 1.68 ns.

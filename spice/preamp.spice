@@ -9,6 +9,10 @@ xm1t src1 vbn vss vss sg13_lv_nmos w=60u l=1u ng=12     ; 12 bias units, gm/ID 1
 xr1p vdd mid_p vss rsil w=1u l=520u                     ; 3.6 kOhm, gain 3.7 at gm/ID 20
 xr1n vdd mid_n vss rsil w=1u l=520u                     ; 3.6 kOhm, gain 3.7 at gm/ID 20
 xc1 mid_p mid_n cap_cmim w=14u l=14u                    ; 0.3 pF across the pair, first pole
+* The pair's gate-drain charge carried 2.4% of a DAC step back onto the held input over the next
+* few ns. A cross-coupled copy cancels it to 0.3% or less at the four corners.
+xnp inp mid_p cap_cmim w=4.7u l=4.7u                    ; neutralisation, about 37 fF
+xnn inn mid_n cap_cmim w=4.7u l=4.7u                    ; neutralisation, about 37 fF
 
 * second stage, 4 bias units
 * the first stage takes more of the gain, so that this pair keeps 0.3 V across it at 1.08 V
