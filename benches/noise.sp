@@ -1,50 +1,70 @@
 input-referred noise as sampled charge, an estimate from .noise plus kT/C
 
 .include $ROOT/spice/channel.spice
-.include $ROOT/spice/fiemux.spice
+.include $ROOT/benches/noise_array.spice
 
-* receiver, for the kept share and the node capacitances
-* supply and inputs
-vground vss 0 0
+* sampling array, for the kept share and the node capacitances
+* The bias starts awake at its operating point, and every switch starts closed as in power-down.
+* The switch drives are released at 6 ns on a falling clock edge, frame F starts at 10 + 64F ns,
+* and frames 0 and 1 are left to the release, after which the dark hold value settles by a factor
+* of four a frame.
 vclk clk_source 0 pulse(0 {vdd} 1.95n 0.1n 0.1n 3.9n 8n)
 rclk clk_source clk 100
-vpwrdn pwrdn_source 0 pwl(0 {vdd} 102n {vdd} 102.1n 0)
+rbias_pwrdn bias_pwrdn 0 1k
+vpwrdn pwrdn_source 0 pwl(0 {vdd} 6n {vdd} 6.1n 0)
 rpwrdn pwrdn_source pwrdn 1k
-vhigh high 0 {vdd}
-rsearch trim_search 0 1k
-ribias0 ibias_trim0 0 1k
-ribias1 ibias_trim1 0 1k
-ribias2 high ibias_trim2 1k
-* code 37 on every channel (100101)
-rcode0 high code0 1k
-rcode1 code1 0 1k
-rcode2 high code2 1k
-rcode3 code3 0 1k
-rcode4 code4 0 1k
-rcode5 high code5 1k
 
-xrx vdd vss iph clk pwrdn trim_search ibias_trim0 ibias_trim1 ibias_trim2 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 data0 data1 data2 data3 data4 data5 data6 data7 word_clk trim_clk fiemux
+* ring outputs and strobe latches
+* p<k> is high through phase k and strobe<k> follows p<k-2> on each falling clock edge. Their
+* edges lag the clock by 0.3 and 0.4 ns, later than clk_b and gclk as in the phase generator, so
+* the window edges of every switch come from the clock through the real select and drive.
+vp0 p0_source 0 pulse(0 {vdd} 10.25n 0.1n 0.1n 7.9n 64n)
+vp1 p1_source 0 pulse(0 {vdd} 18.25n 0.1n 0.1n 7.9n 64n)
+vp2 p2_source 0 pulse(0 {vdd} 26.25n 0.1n 0.1n 7.9n 64n)
+vp3 p3_source 0 pulse(0 {vdd} 34.25n 0.1n 0.1n 7.9n 64n)
+vp4 p4_source 0 pulse(0 {vdd} 42.25n 0.1n 0.1n 7.9n 64n)
+vp5 p5_source 0 pulse(0 {vdd} 50.25n 0.1n 0.1n 7.9n 64n)
+vp6 p6_source 0 pulse(0 {vdd} 58.25n 0.1n 0.1n 7.9n 64n)
+vp7 p7_source 0 pulse(0 {vdd} 66.25n 0.1n 0.1n 7.9n 64n)
+rp0 p0_source p0 1k
+rp1 p1_source p1 1k
+rp2 p2_source p2 1k
+rp3 p3_source p3 1k
+rp4 p4_source p4 1k
+rp5 p5_source p5 1k
+rp6 p6_source p6 1k
+rp7 p7_source p7 1k
+vstrobe0 strobe0_source 0 pulse(0 {vdd} 62.35n 0.1n 0.1n 7.9n 64n)
+vstrobe1 strobe1_source 0 pulse(0 {vdd} 70.35n 0.1n 0.1n 7.9n 64n)
+vstrobe2 strobe2_source 0 pulse(0 {vdd} 14.35n 0.1n 0.1n 7.9n 64n)
+vstrobe3 strobe3_source 0 pulse(0 {vdd} 22.35n 0.1n 0.1n 7.9n 64n)
+vstrobe4 strobe4_source 0 pulse(0 {vdd} 30.35n 0.1n 0.1n 7.9n 64n)
+vstrobe5 strobe5_source 0 pulse(0 {vdd} 38.35n 0.1n 0.1n 7.9n 64n)
+vstrobe6 strobe6_source 0 pulse(0 {vdd} 46.35n 0.1n 0.1n 7.9n 64n)
+vstrobe7 strobe7_source 0 pulse(0 {vdd} 54.35n 0.1n 0.1n 7.9n 64n)
+rstrobe0 strobe0_source strobe0 1k
+rstrobe1 strobe1_source strobe1 1k
+rstrobe2 strobe2_source strobe2 1k
+rstrobe3 strobe3_source strobe3 1k
+rstrobe4 strobe4_source strobe4 1k
+rstrobe5 strobe5_source strobe5 1k
+rstrobe6 strobe6_source strobe6 1k
+rstrobe7 strobe7_source strobe7 1k
 
-cdata0 data0 0 5f
-cdata1 data1 0 5f
-cdata2 data2 0 5f
-cdata3 data3 0 5f
-cdata4 data4 0 5f
-cdata5 data5 0 5f
-cdata6 data6 0 5f
-cdata7 data7 0 5f
-cword word_clk 0 5f
-* clock pins of the trim logic
-ctrim_clk trim_clk 0 20f
+xarray vdd iph clk bias_pwrdn pwrdn p0 p1 p2 p3 p4 p5 p6 p7 strobe0 strobe1 strobe2 strobe3 strobe4 strobe5 strobe6 strobe7 noise_array
 
-* photodiode: 1 pF; a lone 28 fC bit on channel 2 in frame 8, 10 fC in 1 ns on
-* channel 3 in frame 9, then 28 fC in every bit from frame 11
+* photodiode: 1 pF; a lone 28 fC bit on channel 2 in frame 3, 10 fC in 1 ns on channel 3 in
+* frame 4, then 28 fC in every bit from frame 6
+* Corners every 0.1 ns from 291.8 to 293.9 ns put time points through the 10 fC pulse and where
+* the diode node is read. With the 0.5 ns cap alone there, its capacitance read 10% high.
 cdiode iph 0 1p
-ilight iph 0 pwl(0n 0 633.9n 0 634.1n 3.5e-06 641.9n 3.5e-06 642.1n 0 707.95n 0 708.05n 1e-05 708.95n 1e-05 709.05n 0 809.9n 0 810.1n 3.5e-06)
-* The receiver starts in power-down and is released at 102 ns; frame F starts at
-* 106 + 64F ns and frames 0 to 6 are left to the wake. Its pwrdn source is high at
-* t = 0, so the operating points of the small-signal analyses below find it in
-* power-down, where every node is defined.
+ilight iph 0 pwl(0n 0 217.9n 0 218.1n 3.5e-06 225.9n 3.5e-06 226.1n 0
++ 291.8n 0 291.9n 0 291.95n 0 292.05n 1e-05 292.1n 1e-05 292.2n 1e-05 292.3n 1e-05 292.4n 1e-05
++ 292.5n 1e-05 292.6n 1e-05 292.7n 1e-05 292.8n 1e-05 292.9n 1e-05 292.95n 1e-05 293.05n 0
++ 293.1n 0 293.2n 0 293.3n 0 293.4n 0 293.5n 0 293.6n 0 293.7n 0 293.8n 0 293.9n 0
++ 393.9n 0 394.1n 3.5e-06)
+* The pwrdn source is high at t = 0, so the operating points of the small-signal analyses below
+* find every switch closed, where every node is defined.
 
 * this is an estimate, because ngspice has no periodic noise analysis. The preamplifier's
 * noise comes from .noise. The slicer's comes from .noise of its input pair and tail frozen as
@@ -64,7 +84,7 @@ xothers 0 vbn 0 0 sg13_lv_nmos w=560u l=1u ng=112
 
 * preamplifier inputs
 * The sampling and trim capacitors load the preamplifier's inputs for .noise; the charge
-* conversion uses the node capacitances measured on the receiver. The bias resistors are
+* conversion uses the node capacitances measured on the sampling array. The bias resistors are
 * noiseless, because the switches are open during the hold and their noise is counted below
 * as kT/C.
 vinp srcp 0 0.7
@@ -101,17 +121,39 @@ bsense probe_sense 0 v = i(vholdp) - i(vholdn)
 .control
 set noaskquit
 
-* kept share and node capacitances, from the receiver
-save v(vdd) v(xrx.s2) v(xrx.r2) v(iph) v(xrx.xsampler.dref)
-tran 0.1n 968.5n
-let held2 = v(xrx.r2) - v(xrx.s2)
-let diode = v(iph) - v(xrx.xsampler.dref)
-meas tran before2 find held2 at=581.5n
-meas tran lone2 find held2 at=645.5n
-meas tran after2 find held2 at=773.5n
-meas tran run2 find held2 at=965.5n
-meas tran light_before find diode at=707.8n
-meas tran light_after find diode at=709.9n
+* kept share and node capacitances, from the sampling array
+save v(xarray.s2) v(xarray.r2) v(iph) v(xarray.xsampler.dref) v(xarray.vbn) v(xarray.vreset)
+tran 0.5n 488.5n
+
+* the operating point must find the reference running
+let start_vbn = v(xarray.vbn)[0]
+let start_vreset = v(xarray.vreset)[0]
+echo "array bias at the start: vbn $&start_vbn V, vreset $&start_vreset V"
+if start_vbn lt 0.2
+  echo "noise: the bias of the array did not start at its operating point"
+  quit 1
+end
+
+let held2 = v(xarray.r2) - v(xarray.s2)
+let diode = v(iph) - v(xarray.xsampler.dref)
+* hold values 3.5 ns into the next phase, and the diode node either side of the 10 fC pulse
+let before2 = 100
+let lone2 = 100
+let after2 = 100
+let run2 = 100
+let light_before = 100
+let light_after = 100
+meas tran before2 find held2 at=165.5n
+meas tran lone2 find held2 at=229.5n
+meas tran after2 find held2 at=357.5n
+meas tran run2 find held2 at=485.5n
+meas tran light_before find diode at=291.8n
+meas tran light_after find diode at=293.9n
+let found = time[length(time) - 1] ge 488.4e-9 and abs(before2) lt 10 and abs(lone2) lt 10 and abs(after2) lt 10 and abs(run2) lt 10 and abs(light_before) lt 10 and abs(light_after) lt 10
+if found eq 0
+  echo "noise: the array transient ended early or a hold value was not found"
+  quit 1
+end
 let dark2 = (before2 + after2)/2
 * A long run of ones samples exactly its charge, which gives the node's capacitance;
 * 10 fC on the photodiode node while channel 3 samples gives both nodes together.
@@ -119,6 +161,10 @@ let share = (lone2 - dark2)/(run2 - dark2)
 let c_node_run = 28e-15/(run2 - dark2)
 let c_both = -10e-15/(light_after - light_before)
 let c_diode_run = c_both - c_node_run
+if share le 0 or share ge 1 or c_node_run le 0 or c_diode_run le 0
+  echo "noise: kept share or node capacitances out of range"
+  quit 1
+end
 set share = "$&share"
 set cnode = "$&c_node_run"
 set cdiode = "$&c_diode_run"
@@ -146,7 +192,12 @@ set temp_k = "$&temp_k"
 * gain and capacitances
 ac dec 10 1k 10meg
 let vd = mag(v(outp) - v(outn))
+let gain = 0
 meas ac gain find vd at=1k
+if gain le 0
+  echo "noise: no preamplifier gain found"
+  quit 1
+end
 set gain = "$&gain"
 echo "preamp_gain = $&gain"
 
@@ -157,6 +208,7 @@ tran 10p 7n
 let half = v(vdd)[0]/2
 let edge = 0.95*v(vdd)[0]
 let out_cm = (v(xslicer.fallp) + v(xslicer.falln))/2
+let integration = 0
 meas tran integration trig v(strobe) val=$&half rise=1 targ out_cm val=$&edge fall=1
 if integration > 0
   set integration = "$&integration"
@@ -200,5 +252,6 @@ echo "preamp_fc = $&preamp_fc"
 echo "slicer_fc = $&slicer_fc"
 echo "sampled_fc = $&sampled_fc"
 echo "input_fc_rms = $&input_fc_rms"
+rusage all
 .endc
 .end

@@ -221,6 +221,33 @@ Time step too small in the noise bench
    cap, and also with 1 fF instead of 20 fF on trim_clk, so the stop is numerical. Fix: the noise
    bench caps its step at 0.1 ns.
 
+Cost of the noise bench
+   The noise bench took the kept share and the node capacitances from a 968 ns transient of the
+   whole receiver at a 0.1 ns cap, 20 to 40 CPU minutes a corner. A first array bench that woke the
+   bias inside its transient took 382 CPU seconds at tt, and its 398 ns wake alone, with every
+   switch closed, took 99 in a separate run. Fix: the bench simulates the sampling array with the
+   bias block, the switch drives of the phase generator (clock gate, selects, nand2_2 and inv_16)
+   and the trim DACs and preamplifiers of the eight channels, 461 transistors. Pulse sources stand
+   in for the ring and the strobe latches, so each window still opens and closes on the clock
+   through the real select and drive. The bias starts at its operating point and the switches are
+   released from power-down at 6 ns, which leaves two frames to the release instead of seven to the
+   wake. At tt the kept share read 0.7737 against 0.7735 on the whole receiver, and the node
+   capacitance 4.724 pF against 4.721 pF.
+
+Dark level after the release
+   With one frame left to the release, the dark hold value at ff_cold settled from -211 uV in frame
+   0 to -51, -11 and -2 uV in the next three frames, and the 10 fC pulse moved the hold value read
+   just after it in the same frame by 7 uV. The node capacitance read 4.331 pF against 4.347 pF
+   with three frames left. Fix: two frames are left to the release, and the hold value after the
+   lone bit is read a frame after the 10 fC pulse.
+
+Diode capacitance and the step cap
+   With a 0.5 ns cap the diode node capacitance read 1.273 pF at tt against 1.175 pF at 0.125 ns,
+   although the light source had corners at the two reading times, because the 10 fC pulse and the
+   charge sharing after it were integrated in long steps. Fix: the light source has corners every
+   0.1 ns from the first reading to the second. The two caps then gave 1.160 and 1.162 pF, a kept
+   share of 0.7737 and 0.7734, and an input-referred noise of 0.3986 fC rms from both.
+
 Maximum step
    A transient written with a 10 ps print step ran with a 10 ps maximum step: 527 s for
    460 ns of the front end. Fix: 0.2 ns.

@@ -49,14 +49,30 @@ channel, and the receive bench does not trim.
 | dac_settling (ns) | 1 | 0.345 (b) | not run | 0.539 | not run | trimdac |
 | dac_diode_charge (fC) | 0.05 | 0.108 (b, unmet) | not run | 0.102 (unmet) | not run | trimdac |
 | slicer_resolution (ns) | 2 | not run | 1.676 | not run | 0.739 | slicer |
-| noise, input-referred (fC rms) | 0.8, stretch 0.6 | not measured (c) | 0.464 (c) | not measured (c) | 0.338 (c) | noise |
+| noise, input-referred (fC rms) | 0.8, stretch 0.6 | 0.399 (d) | 0.464 (d) | 0.373 (d) | 0.337 (d) | noise |
 
 (a) At commit 3da7fbc, whose receiver differs from this one only by the trim_clk inverter. (b) With the
 phase ring built from latches (commit 222ddd1), which was later reverted (doc/failures.rst).
-(c) From the whole `signoff run` of commit 994a0bc, in which the noise bench's slicer probe sat
-at 0.9 V instead of the preamplifier's output common mode and its transient stopped at tt on a
-time step too small; both are mended since (doc/failures.rst) and not yet rerun. At ss_cold the
-run had not ended when this table was written.
+(c) From the whole `signoff run` of commit 994a0bc. At ss_cold the run had not ended when this
+table was written. (d) An estimate from .noise plus kT/C, referred to the input by the kept share
+of a transient of the sampling array behind its own bias and switch drives (Cost of the noise
+bench, in the design failures).
+
+| noise bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| kept share | 0.7737 | 0.7691 | 0.7690 | 0.7692 |
+| sampling node (pF) | 4.724 | 5.107 | 5.128 | 4.350 |
+| diode node (pF) | 1.160 | 1.146 | 1.155 | 1.166 |
+| preamplifier gain | 10.33 | 9.80 | 9.90 | 10.36 |
+| preamplifier noise at its input (uV rms) | 44.4 | 47.9 | 38.6 | 40.3 |
+| slicer noise at its input (mV rms) | 0.144 | 0.167 | 0.120 | 0.118 |
+| kT/C, sampled (fC rms) | 0.216 | 0.244 | 0.198 | 0.184 |
+| preamplifier, sampled (fC rms) | 0.210 | 0.245 | 0.198 | 0.175 |
+| slicer, sampled (fC rms) | 0.066 | 0.087 | 0.062 | 0.050 |
+| total, sampled (fC rms) | 0.308 | 0.357 | 0.287 | 0.259 |
+| total, input-referred (fC rms) | 0.399 | 0.464 | 0.373 | 0.337 |
+| CPU minutes | 3.5 | 3.1 | 3.7 | 3.8 |
+
 The rows not shown were not run at this commit. `signoff run` runs every row at every corner,
 and the rows that are not met stand in signoff/pending with their figures.
 
@@ -119,14 +135,13 @@ The looser settings gave the same bit errors and a decision-point signal 0.2% ap
 trtol=20 stopped on a time step too small at ss_cold and with the trapezoidal rule, so the
 benches keep the default tolerances and a 0.2 ns cap (doc/failures.rst). The `minutes` of each
 bench in signoff/fiemux.toml are set above these runs, with room for a machine whose every core
-is busy: receive 100, threshold 150 (four transients of 1160 ns), noise 90 (one run at ss_cold
-did not finish in 40 wall minutes with eleven runs on eight cores), sampler 60 (15 to 30
-measured), trimdac 45 (12 to 18), vstep 20 (7 to 12), pdlight 15 (2 to 4), slicer 10 (about 1.5
-a sample), bias and preamp 5 (under 1).
+is busy: receive 100, threshold 150 (four transients of 1160 ns), noise 10 (3.1 to 3.8),
+sampler 60 (15 to 30 measured), trimdac 45 (12 to 18), vstep 20 (7 to 12), pdlight 15 (2 to 4),
+slicer 10 (about 1.5 a sample), bias and preamp 5 (under 1).
 
 The whole `signoff run` of this commit had not been timed when this table was written.
 
 That is over the 200 CPU minutes that a 2-core machine can spend inside the CI limit. The
 threshold bench's four samples (about 70 CPU minutes each) and the four receive runs (about 50
 each) are most of it, and the next cut is in the threshold transients and in merging the block
-benches that simulate the whole receiver (sampler, trimdac, pdlight, noise) into one release.
+benches that simulate the whole receiver (sampler, trimdac, pdlight) into one release.
