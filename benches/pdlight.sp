@@ -1,59 +1,35 @@
 light on the photodiode during power-down
-.include $ROOT/spice/channel.spice
-.include $ROOT/spice/fiemux.spice
+.include $ROOT/benches/array_fixture.spice
 
-* supply and inputs
-vsupply vdd 0 {vdd}
-vground vss 0 0
-vclk clk_source 0 pulse(0 {vdd} 1.95n 0.1n 0.1n 3.9n 8n)
-rclk clk_source clk 100
-vpwrdn pwrdn_source 0 {vdd}
-rpwrdn pwrdn_source pwrdn 1k
-vhigh high 0 {vdd}
-rsearch trim_search 0 1k
-ribias0 ibias_trim0 0 1k
-ribias1 ibias_trim1 0 1k
-ribias2 high ibias_trim2 1k
-* code 37 on every channel (100101)
-rcode0 high code0 1k
-rcode1 code1 0 1k
-rcode2 high code2 1k
-rcode3 code3 0 1k
-rcode4 code4 0 1k
-rcode5 high code5 1k
+* power-down throughout, so the ring never starts
+.param release=1u phase0=1.004u
+vpwrdn pwrdn 0 {vdd}
 
-xdut vdd vss iph clk pwrdn trim_search ibias_trim0 ibias_trim1 ibias_trim2 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 data0 data1 data2 data3 data4 data5 data6 data7 word_clk trim_clk fiemux
-
-cdata0 data0 0 5f
-cdata1 data1 0 5f
-cdata2 data2 0 5f
-cdata3 data3 0 5f
-cdata4 data4 0 5f
-cdata5 data5 0 5f
-cdata6 data6 0 5f
-cdata7 data7 0 5f
-cword word_clk 0 5f
-* clock pins of the trim logic
-ctrim_clk trim_clk 0 20f
-
-
-* photodiode: 1 pF and 1.5 uA, the mean of a burst of 12 fC a bit
-cdiode iph 0 1p
+* 1.5 uA, the mean of a burst of 12 fC a bit
 ilight iph 0 pwl(0 0 20n 0 20.2n 1.5u)
 
 .control
-save v(vdd) v(iph) v(xdut.sw_b0) v(xdut.sw_b4)
+save v(vdd) v(iph) v(sw_b0) v(sw_b4)
 tran 0.5n 600n
-let oxide0 = abs(v(iph) - v(xdut.sw_b0))
-let oxide4 = abs(v(iph) - v(xdut.sw_b4))
+let oxide0 = abs(v(iph) - v(sw_b0))
+let oxide4 = abs(v(iph) - v(sw_b4))
+* A measure that misses keeps its preset, which no node voltage can reach.
+let iph_min_v = 99
+let oxide_a = -1
+let oxide_b = -1
 meas tran iph_min_v min v(iph) from=20n to=600n
 meas tran oxide_a max oxide0 from=0 to=600n
 meas tran oxide_b max oxide4 from=0 to=600n
-let oxide_v = max(oxide_a, oxide_b)
-let supply = v(vdd)[0]
-echo "temp_c = $temp"
-echo "vdd_v = $&supply"
-echo "iph_min_v = $&iph_min_v"
-echo "oxide_v = $&oxide_v"
+if iph_min_v lt 9 and oxide_a ge 0 and oxide_b ge 0
+  let oxide_v = max(oxide_a, oxide_b)
+  let supply = v(vdd)[0]
+  echo "temp_c = $temp"
+  echo "vdd_v = $&supply"
+  echo "iph_min_v = $&iph_min_v"
+  echo "oxide_v = $&oxide_v"
+else
+  echo "pdlight: a measure found no value, so no figure is printed"
+end
+rusage all
 .endc
 .end

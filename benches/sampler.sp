@@ -1,81 +1,60 @@
 sampler kept share and reset residue
-.include $ROOT/spice/channel.spice
-.include $ROOT/spice/fiemux.spice
+.include $ROOT/benches/array_fixture.spice
 
-* supply and inputs
-vsupply vdd 0 {vdd}
-vground vss 0 0
-vclk clk_source 0 pulse(0 {vdd} 1.95n 0.1n 0.1n 3.9n 8n)
-rclk clk_source clk 100
-vpwrdn pwrdn_source 0 pwl(0 {vdd} 102n {vdd} 102.1n 0)
-rpwrdn pwrdn_source pwrdn 1k
-vhigh high 0 {vdd}
-rsearch trim_search 0 1k
-ribias0 ibias_trim0 0 1k
-ribias1 ibias_trim1 0 1k
-ribias2 high ibias_trim2 1k
-* code 37 on every channel (100101)
-rcode0 high code0 1k
-rcode1 code1 0 1k
-rcode2 high code2 1k
-rcode3 code3 0 1k
-rcode4 code4 0 1k
-rcode5 high code5 1k
+* The bias starts awake with every switch closed, so the operating point is defined, and the
+* ring starts at a falling clock edge as after a release. Frame F starts at 26 + 64F ns and
+* frames 0 to 3 are left to settle, because with two the drift of the dark frames still moved
+* the residue by 0.01%.
+.param release=22n phase0=26n
+vpwrdn pwrdn 0 0
+.nodeset v(xbias.kick)={vdd} v(xbias.vn)=0.4
 
-xdut vdd vss iph clk pwrdn trim_search ibias_trim0 ibias_trim1 ibias_trim2 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5 data0 data1 data2 data3 data4 data5 data6 data7 word_clk trim_clk fiemux
-
-cdata0 data0 0 5f
-cdata1 data1 0 5f
-cdata2 data2 0 5f
-cdata3 data3 0 5f
-cdata4 data4 0 5f
-cdata5 data5 0 5f
-cdata6 data6 0 5f
-cdata7 data7 0 5f
-cword word_clk 0 5f
-* clock pins of the trim logic
-ctrim_clk trim_clk 0 20f
-
-* photodiode: 1 pF and its current
-cdiode iph 0 1p
-* a lone 28 fC bit on channel 2 in frame 8, a lone 36 fC bit on channel 5 in
-* frame 9, then 28 fC in every bit from frame 12
-ilight iph 0 pwl(0n 0 633.9n 0 634.1n 3.5e-06 641.9n 3.5e-06 642.1n 0 721.9n 0 722.1n 4.5e-06 729.9n 4.5e-06 730.1n 0 873.9n 0 874.1n 3.5e-06)
-
-* Start in power-down, where every switch is closed and the operating point is
-* defined, and release on a falling clock edge, as the receiver is used. Phase 0
-* is the bit from 106 ns, frame F starts at 106 + 64F ns, and frames 0 to 6 are
-* left to the wake.
+* a lone 28 fC bit on channel 2 in frame 5, a lone 36 fC bit on channel 5 in frame 6, then
+* 28 fC in every bit from frame 9
+ilight iph 0 pwl(0n 0 361.9n 0 362.1n 3.5e-06 369.9n 3.5e-06 370.1n 0 449.9n 0 450.1n 4.5e-06 457.9n 4.5e-06 458.1n 0 601.9n 0 602.1n 3.5e-06)
 
 .control
-save v(vdd) v(xdut.s2) v(xdut.r2) v(xdut.s5) v(xdut.r5)
-tran 0.2n 1033.5n
-let held2 = v(xdut.r2) - v(xdut.s2)
-let held5 = v(xdut.r5) - v(xdut.s5)
+save v(vdd) v(s2) v(r2) v(s5) v(r5)
+tran 0.5n 761.5n
+let held2 = v(r2) - v(s2)
+let held5 = v(r5) - v(s5)
 * Hold values 3.5 ns into the phase after the channel's own, before its dac step.
 * Each lone sample is taken against the mean of a dark frame before and after
-* it, which removes the slow settling of the bias after the wake.
-meas tran before2 find held2 at=581.5n
-meas tran lone2 find held2 at=645.5n
-meas tran after2 find held2 at=773.5n
-meas tran run2 find held2 at=1029.5n
-meas tran before5 find held5 at=605.5n
-meas tran lone5 find held5 at=733.5n
-meas tran next5 find held5 at=797.5n
-meas tran after5 find held5 at=861.5n
-let dark2 = (before2 + after2)/2
-let dark5 = (before5 + after5)/2
-* a long run of ones samples exactly its charge in every channel
-let kept_share = (lone2 - dark2)/(run2 - dark2)
-let residue_pct = 100*(next5 - dark5)/(lone5 - dark5)
-let sample_mv = 1e3*(run2 - dark2)
-let supply = v(vdd)[0]
-echo "temp_c = $temp"
-echo "vdd_v = $&supply"
-
-echo "kept_share = $&kept_share"
-echo "residue_pct = $&residue_pct"
-echo "run_sample_mv = $&sample_mv"
+* it, which removes the slow settling of the bias.
+* A measure that misses keeps its preset, which no hold voltage can reach.
+let before2 = 99
+let lone2 = 99
+let after2 = 99
+let run2 = 99
+let before5 = 99
+let lone5 = 99
+let next5 = 99
+let after5 = 99
+meas tran before2 find held2 at=309.5n
+meas tran lone2 find held2 at=373.5n
+meas tran after2 find held2 at=501.5n
+meas tran run2 find held2 at=757.5n
+meas tran before5 find held5 at=333.5n
+meas tran lone5 find held5 at=461.5n
+meas tran next5 find held5 at=525.5n
+meas tran after5 find held5 at=589.5n
+let found = before2 lt 9 and lone2 lt 9 and after2 lt 9 and run2 lt 9 and before5 lt 9 and lone5 lt 9 and next5 lt 9 and after5 lt 9
+if found
+  let dark2 = (before2 + after2)/2
+  let dark5 = (before5 + after5)/2
+  * a long run of ones samples exactly its charge in every channel
+  let kept_share = (lone2 - dark2)/(run2 - dark2)
+  let residue_pct = 100*(next5 - dark5)/(lone5 - dark5)
+  let sample_mv = 1e3*(run2 - dark2)
+  let supply = v(vdd)[0]
+  echo "temp_c = $temp"
+  echo "vdd_v = $&supply"
+  echo "kept_share = $&kept_share"
+  echo "residue_pct = $&residue_pct"
+  echo "run_sample_mv = $&sample_mv"
+else
+  echo "sampler: a hold value was not found, so no figure is printed"
+end
 rusage all
 .endc
 .end

@@ -48,7 +48,9 @@ Reset residue, open
    phase, and the slicer's precharge then kicks the preamplifier input with a charge that depends
    on the last decision. In a trial phase generator whose strobes ended earlier inside the reset
    phase the residue fell only from 0.1765% to 0.1678%, so most of it has another cause, not yet
-   traced.
+   traced. On the array fixture it reads 0.180% at tt, 0.541% at ss_hot, 0.343% at ss_cold and
+   -0.113% at ff_cold, where the channel's next sample lies below its dark frames. The slicer is
+   not on the fixture, so its precharge kick is not the main cause.
 
 Clamps to vss and the oxide row
    A trial of the later power-down scheme (sampling switches open, reset switches closed, NMOS
@@ -66,6 +68,14 @@ Step of a code
    The plan's vstep of 0.25 V on the least MIM unit (1.15 um square, 2.17 fF) gives 0.54 fC a
    unit, 1.08 fC a code, so the twelve added codes would put the threshold at 13 fC. Fix:
    the vstep leg carries 92 uA instead of 100 uA, for 0.2306 V under load and 0.5 fC a unit.
+
+DAC settling at ff_cold, open
+   The trimdac bench reads 1.287 ns at ff_cold against 1 ns (1.278 ns on the whole receiver).
+   The bus, the unit plates and each hold node settle within 0.4 ns of the step's edge. The
+   difference of the hold nodes then sits about 40 uV past its final value, 1.6% of the 2.5 mV
+   step, and creeps back with the first-stage output of the preamplifier (mid_p, mid_n), which
+   is still moving 3 ns after the step. The path is most likely the gate-drain capacitance of
+   the input pair. No fix has been tried.
 
 Bias
 ----
@@ -208,6 +218,16 @@ Looser tolerances stop the receive run
 
 Block benches
 -------------
+
+Block benches on the whole receiver
+   The sampler, trimdac and pdlight benches simulated the whole receiver, whose phase generator
+   alone has 608 of its 1097 transistors, and took 25 to 33, 12 to 18 and about 3 CPU minutes a
+   corner. Fix: they run on the array fixture, where sources timed from whole-receiver
+   transients at each corner drive the last gates of the phase generator. The fixture starts
+   with the bias awake and every switch closed through the selects, so the operating point is
+   defined without the wake. Four frames are left to settle in the sampler bench, because with
+   two the drift of the dark frames moved the residue at tt from 0.180% to 0.190%. The three
+   benches take 3.7 to 5.3, about 1.6 and 0.3 CPU minutes a corner.
 
 Slicer probe at the wrong common mode
    The noise bench's operating point after its transient kept the transient's save list, so the

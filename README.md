@@ -29,11 +29,11 @@ channel, and the receive bench does not trim.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| receive_typical, prbs_errors: bit errors at 24 and 28 fC | 0 | 0 (c) | 0 (c) | not ended (c) | 0 (c) | receive |
-| wake_time (ns) | 1000 | 20 (c) | 76 (c) | not ended (c) | 60 (c) | receive |
-| receive_power (mW) | 2.4 at tt | 2.159 (c) | 1.645 (c) | | 2.841 (c) | receive |
-| powerdown_current (uA) | 2 at tt | 0.351 (c) | 0.930 (c) | | 0.152 (c) | receive |
-| decision-point signal at 24 fC (mV) | | 30.32 (c) | 26.27 (c) | not ended (c) | 33.00 (c) | receive |
+| receive_typical, prbs_errors: bit errors at 24 and 28 fC | 0 | 0 (a) | 0 (a) | not ended (a) | 0 (a) | receive |
+| wake_time (ns) | 1000 | 20 (a) | 76 (a) | not ended (a) | 60 (a) | receive |
+| receive_power (mW) | 2.4 at tt | 2.159 (a) | 1.645 (a) | | 2.841 (a) | receive |
+| powerdown_current (uA) | 2 at tt | 0.351 (a) | 0.930 (a) | | 0.152 (a) | receive |
+| decision-point signal at 24 fC (mV) | | 30.32 (a) | 26.27 (a) | not ended (a) | 33.00 (a) | receive |
 | bias_startup (ns) | 500 | 178 | 296 | 296 | 231 | bias |
 | vreset_restore (ns) | 400 | 316 | 378 | 246 | 247 | bias |
 | bias_supply (uA) | 200 at tt | 180 | | | | bias |
@@ -42,21 +42,20 @@ channel, and the receive bench does not trim.
 | preamp_settling (ns) | 40 | 25.6 | 34.4 | 25.3 | 17.8 | preamp |
 | vstep_drift (%) | 0.35 | 0.245 | 0.771 (unmet) | 0.771 (unmet) | 0.298 | vstep |
 | vstep_loaded (V) | 0.219 to 0.242 at tt | 0.2303 | | | | vstep |
-| sampler_kept_share | 0.755 min | 0.7737 (a) | not run | 0.7682 | not run | sampler |
-| sampler_residue (%) | 0.1 | 0.177 (a, unmet) | not run | 0.357 (unmet) | not run | sampler |
-| powerdown_light_oxide (V) | 1.32 | 1.200 (b) | 1.080 (b) | 1.080 | 1.320 (b) | pdlight |
-| dac_step_sign | 1 min | 1 (b) | not run | 1 | not run | trimdac |
-| dac_settling (ns) | 1 | 0.345 (b) | not run | 0.539 | not run | trimdac |
-| dac_diode_charge (fC) | 0.05 | 0.108 (b, unmet) | not run | 0.102 (unmet) | not run | trimdac |
+| sampler_kept_share | 0.755 min | 0.7732 (b) | 0.7682 (b) | 0.7683 (b) | 0.7682 (b) | sampler |
+| sampler_residue (%) | 0.1 | 0.180 (b, unmet) | 0.541 (b, unmet) | 0.343 (b, unmet) | -0.113 (b, unmet) | sampler |
+| powerdown_light_oxide (V) | 1.32 | 1.200 (b) | 1.080 (b) | 1.080 (b) | 1.320 (b) | pdlight |
+| dac_step_sign | 1 min | 1 (b) | 1 (b) | 1 (b) | 1 (b) | trimdac |
+| dac_settling (ns) | 1 | 0.340 (b) | 0.546 (b) | 0.529 (b) | 1.287 (b, unmet) | trimdac |
+| dac_diode_charge (fC) | 0.05 | 0.107 (b, unmet) | 0.110 (b, unmet) | 0.103 (b, unmet) | 0.108 (b, unmet) | trimdac |
 | slicer_resolution (ns) | 2 | not run | 1.676 | not run | 0.739 | slicer |
-| noise, input-referred (fC rms) | 0.8, stretch 0.6 | not measured (c) | 0.464 (c) | not measured (c) | 0.338 (c) | noise |
+| noise, input-referred (fC rms) | 0.8, stretch 0.6 | not measured (a) | 0.464 (a) | not measured (a) | 0.338 (a) | noise |
 
-(a) At commit 3da7fbc, whose receiver differs from this one only by the trim_clk inverter. (b) With the
-phase ring built from latches (commit 222ddd1), which was later reverted (doc/failures.rst).
-(c) From the whole `signoff run` of commit 994a0bc, in which the noise bench's slicer probe sat
+(a) From the whole `signoff run` of commit 994a0bc, in which the noise bench's slicer probe sat
 at 0.9 V instead of the preamplifier's output common mode and its transient stopped at tt on a
 time step too small; both are mended since (doc/failures.rst) and not yet rerun. At ss_cold the
 run had not ended when this table was written.
+(b) From the block benches on the array fixture (benches/array_fixture.spice) at this commit.
 The rows not shown were not run at this commit. `signoff run` runs every row at every corner,
 and the rows that are not met stand in signoff/pending with their figures.
 
@@ -120,13 +119,37 @@ trtol=20 stopped on a time step too small at ss_cold and with the trapezoidal ru
 benches keep the default tolerances and a 0.2 ns cap (doc/failures.rst). The `minutes` of each
 bench in signoff/fiemux.toml are set above these runs, with room for a machine whose every core
 is busy: receive 100, threshold 150 (four transients of 1160 ns), noise 90 (one run at ss_cold
-did not finish in 40 wall minutes with eleven runs on eight cores), sampler 60 (15 to 30
-measured), trimdac 45 (12 to 18), vstep 20 (7 to 12), pdlight 15 (2 to 4), slicer 10 (about 1.5
-a sample), bias and preamp 5 (under 1).
+did not finish in 40 wall minutes with eleven runs on eight cores), vstep 20 (7 to 12), sampler
+12 (3.7 to 5.3), slicer 10 (about 1.5 a sample), trimdac 5 (about 1.6), bias and preamp 5 (under
+1) and pdlight 2 (0.3).
 
 The whole `signoff run` of this commit had not been timed when this table was written.
 
 That is over the 200 CPU minutes that a 2-core machine can spend inside the CI limit. The
 threshold bench's four samples (about 70 CPU minutes each) and the four receive runs (about 50
-each) are most of it, and the next cut is in the threshold transients and in merging the block
-benches that simulate the whole receiver (sampler, trimdac, pdlight, noise) into one release.
+each) are most of it, and the next cut is in the threshold transients and in the noise bench,
+which still simulates the whole receiver.
+
+The sampler, trimdac and pdlight benches run on an array fixture (benches/array_fixture.spice) of
+467 transistors. It holds the bias block, the sampling array, eight trim DACs and
+preamplifiers with the receiver's wire loads, and the last gates of the phase generator (nand2_2
+and inv_16 for the switches, nor3_1 and inv_2 for the DAC steps). The selects, ring outputs and
+strobes that feed those gates come from sources whose delays and ramps were read from 300 ns
+whole-receiver transients at each corner. The fixture's switch and DAC edges land within 15 ps of
+the receiver's at tt and ff_cold and within 31 ps at ss_cold. The benches start with the bias
+awake and every switch closed through the selects, so they skip the wake and the operating point
+is still defined. At tt they agree with the whole receiver within 2% on the kept share (0.7732
+against 0.7737), the residue (0.180% against 0.177%), the DAC settling (0.340 against 0.341 ns)
+and the diode charge (0.107 against 0.107 fC), and the oxide reads 1.200 V in both. At ss_cold
+the four figures agree within 4% (the residue reads 0.343% against 0.357%), and at ff_cold the
+settling reads 1.287 against 1.278 ns. The residue
+is about 10 uV on a 5.9 mV sample, so a drift of the dark frames moves it. With two frames left
+to settle it read 0.190%, and the sampler bench leaves four.
+
+Each bench's step cap was checked against a cap four times smaller at tt.
+
+| bench | cap | figure | at the cap | at a quarter of it |
+|---|---|---|---|---|
+| sampler (two settling frames) | 0.5 ns | kept share, residue | 0.7730, 0.1896% | 0.7728, 0.1934% |
+| trimdac | 0.1 ns | settling, diode charge | 0.340 ns, 0.1070 fC | 0.349 ns, 0.1074 fC |
+| pdlight | 0.5 ns | oxide | 1.200 V | 1.200 V |
