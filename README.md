@@ -80,8 +80,8 @@ and the rows that are not met stand in signoff/pending with their figures.
 
 The receiver has 1097 transistors (`make netlist`). At tt the decisions, the preamplifier output
 and the sampling capacitors of channel 0 look as below (doc/receive_tt.png, made by `make
-receive` and `make plot`; this one is from the tt run of the whole `signoff run` of commit 994a0bc,
-which did not yet write the sampling nodes).
+receive` and `make plot`; this one is from a receive run at tt of the receiver of commit 4a2cd66,
+which is the receiver of this commit).
 
 ![receive at tt](doc/receive_tt.png)
 
