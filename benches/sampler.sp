@@ -44,7 +44,8 @@ if found
   let dark5 = (before5 + after5)/2
   * a long run of ones samples exactly its charge in every channel
   let kept_share = (lone2 - dark2)/(run2 - dark2)
-  let residue_pct = 100*(next5 - dark5)/(lone5 - dark5)
+  * the share left may come out of either sign, and the limit is on its size
+  let residue_pct = 100*abs(next5 - dark5)/(lone5 - dark5)
   let sample_mv = 1e3*(run2 - dark2)
   let supply = v(vdd)[0]
   echo "temp_c = $temp"

@@ -24,11 +24,14 @@ let diode_before = 99
 let diode_after = 99
 let light_before = 99
 let light_after = 99
+let final = 99
 let step_start = -1
 let step_settled = -1
 * frame 2: channel 2 steps at 182 ns while channel 3 samples, in the dark
 meas tran before find held2 at=181.7n
 meas tran after find held2 at=185.5n
+* the settled value is read 13 ns on, after the preamplifier's own tail on its input
+meas tran final find held2 at=195n
 meas tran diode_before find diode at=181.7n
 meas tran diode_after find diode at=185.5n
 * frame 3: a known charge on the photodiode node alone calibrates the difference,
@@ -36,12 +39,11 @@ meas tran diode_after find diode at=185.5n
 meas tran light_before find diode at=243.8n
 meas tran light_after find diode at=245.9n
 let step = after - before
-let final = after
 let settle_error = abs(held2 - final)
 let band = abs(0.01*step)
 meas tran step_start when v(step2)=0.6 rise=1 td=178n
-meas tran step_settled when settle_error=band fall=last from=182n to=185.5n
-let found = before lt 9 and after lt 9 and diode_before lt 9 and diode_after lt 9 and light_before lt 9 and light_after lt 9 and step_start gt 178n and step_settled gt 0
+meas tran step_settled when settle_error=band fall=last from=182n to=195n
+let found = before lt 9 and after lt 9 and final lt 9 and diode_before lt 9 and diode_after lt 9 and light_before lt 9 and light_after lt 9 and step_start gt 178n and step_settled gt 0
 if found
   let step_down = step lt 0
   let diode_charge_fc = abs(10*(diode_after - diode_before)/(light_after - light_before))

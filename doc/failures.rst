@@ -42,15 +42,32 @@ Ring of latches
    been tried.
 
 Reset residue, open
-   The sampler bench reads 0.177% of a 36 fC sample left one frame later at tt, against 0.1%,
-   with the phase ring before and after its change to latches (0.1768% and 0.1773%). The reset
-   switch's own time constant leaves about 0.02%. The strobe falls in the middle of the reset
-   phase, and the slicer's precharge then kicks the preamplifier input with a charge that depends
-   on the last decision. In a trial phase generator whose strobes ended earlier inside the reset
-   phase the residue fell only from 0.1765% to 0.1678%, so most of it has another cause, not yet
-   traced. On the array fixture it reads 0.180% at tt, 0.541% at ss_hot, 0.343% at ss_cold and
-   -0.113% at ff_cold, where the channel's next sample lies below its dark frames. The slicer is
-   not on the fixture, so its precharge kick is not the main cause.
+   The sampler bench read 0.177% of a 36 fC sample left one frame later at tt, against 0.1%,
+   with the phase ring before and after its change to latches (0.1768% and 0.1773%). In a trial
+   phase generator whose strobes ended earlier inside the reset phase it fell only to 0.1678%,
+   and on the array fixture, which has no slicer, it read 0.180% at tt, 0.541% at ss_hot, 0.343%
+   at ss_cold and -0.113% at ff_cold. Most of that was the preamplifier's gate-drain feedback
+   (below), which was still decaying from the large sample when the next one was read. With the
+   input pair neutralised the fixture reads 0.033% at tt, 0.111% at ss_hot, 0.120% at ss_cold
+   and 0.175% at ff_cold, where the next sample lies below the dark frames. The bench now prints
+   the size of the share, because signoff refuses a negative figure against a maximum. At
+   ss_cold the value read just before the strobe is the same 0.12%, so the rest is not the
+   preamplifier's tail, and 60 um reset switches lowered it only from 0.111% to 0.097% at
+   ss_hot, so the reset time constant is not the main cause either. The rest is not yet traced.
+
+DAC charge through vstep, open
+   The trimdac bench reads 0.107 fC of DAC charge on the photodiode node against the dummy at tt
+   and 0.103 to 0.110 fC at the other corners, against 0.05 fC. A run at tt that saved the bias
+   lines shows the cause. On the clock edge where channel 2 steps, channel 4's DAC returns to
+   vstep, and channel 2's rest and step switches conduct together for about 0.1 ns while the
+   nor3 output rises, so vstep falls by 4 mV and recovers with the 30 ns time constant of its
+   resistor string. Channel 3, which is sampling, has its DAC bus on vstep with 49 units on the
+   reference side and 26 on the signal side, so the droop reaches the photodiode node against
+   the dummy (31 uV at the step, less 13 uV of drift as vstep recovers across the bench's
+   window).
+   The error is the same in every frame, so the trim takes it up, but the row is not met. A
+   break-before-make drive of the step and rest switches, or a bus that leaves vstep while its
+   channel samples, needs gates that the 1100-transistor budget does not leave room for. Open.
 
 Clamps to vss and the oxide row
    A trial of the later power-down scheme (sampling switches open, reset switches closed, NMOS
