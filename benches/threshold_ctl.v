@@ -1,27 +1,34 @@
 `timescale 1ns/1ps
 
 // Charge of each bit for the threshold bench, as a code of 0.025 fC.
-// sense is {tick, word_clk, data[7:0]}; tick rises just before each bit boundary.
+// sense is {tick, word_clk, data[7:0]}; tick rises just before each bit boundary, and word_clk
+// and data are the copies latched on the falling edge of tick in the middle of the bit before.
 // One input and one output vector, because vlnggen reorders separate ports.
 module threshold_ctl (
     input  wire [9:0] sense,
     output reg  [9:0] charge
 );
 
-    // frames after lock: 1 and 2 dark (kernel reference, clean neighbour for the pulse),
-    // 3 the kernel pulse, 4 to 15 the bisection, then dark
+    // frames after lock: 1 dark (kernel reference), 2 the kernel pulse on channels 1 and 5,
+    // 3 to 11 the bisection, then dark
     // Each transient must end dark, because the Verilator shim keeps its last outputs across a
     // reset and sends only changes to ngspice.
-    localparam PULSE = 3;
+    localparam PULSE = 2;
     localparam PULSE_CODE = 800;
-    localparam FIRST_TRIAL = 4;
-    localparam STEPS = 12;
+    localparam FIRST_TRIAL = 3;
+    localparam STEPS = 9;
     localparam FULL_SCALE = 1024;
 
-    // nominal sharing kernel in 1/256: kept share and the shares carried one and two bits on
-    localparam KEPT = 195;
-    localparam CARRIED = 46;
-    localparam CARRIED_TWICE = 10;
+    // The search starts between 4.8 and 19.2 fC of sampled charge. Below about 2.5 fC the
+    // neighbours' carry alone exceeds the target, so no light can place a trial there.
+    localparam FIRST_LOW = 192;
+    localparam FIRST_HIGH = 768;
+
+    // sharing kernel in 1/256 measured on the receiver at tt: kept share and the shares carried
+    // one and two bits on
+    localparam KEPT = 197;
+    localparam CARRIED = 41;
+    localparam CARRIED_TWICE = 9;
 
     wire tick = sense[9];
     wire word_clk = sense[8];
@@ -40,12 +47,12 @@ module threshold_ctl (
     wire [2:0] channel = word_rise ? 3'd7 : phase + 3'd1;
     wire [4:0] current = (locked && channel == 3'd0 && frame != 5'd31) ? frame + 5'd1 : frame;
 
-    // The channel's decision on its trial of the last frame was latched 12 ns ago. Each step keeps
-    // a guard of a sixteenth of the bracket, because a trial is placed in sampled charge with the
-    // nominal kernel and the neighbours' charges move between steps.
+    // The channel's decision on its trial of the last frame was latched 4 ns ago. Each step keeps
+    // a guard of a thirty-second of the bracket, because a trial is placed in sampled charge with
+    // the nominal kernel and the neighbours' charges move between steps.
     wire decided = current > FIRST_TRIAL && current <= FIRST_TRIAL + STEPS;
     wire [10:0] trial = (low[channel] + high[channel]) >> 1;
-    wire [10:0] guard = (high[channel] - low[channel]) >> 4;
+    wire [10:0] guard = (high[channel] - low[channel]) >> 5;
     wire [10:0] next_low = (decided && !data[channel]) ? trial - guard : low[channel];
     wire [10:0] next_high = (decided && data[channel]) ? trial + guard : high[channel];
     wire [10:0] target = (next_low + next_high) >> 1;
@@ -58,8 +65,8 @@ module threshold_ctl (
         phase = 0;
         frame = 0;
         for (k = 0; k < 8; k = k + 1) begin
-            low[k] = 0;
-            high[k] = FULL_SCALE;
+            low[k] = FIRST_LOW;
+            high[k] = FIRST_HIGH;
         end
     end
 
@@ -83,7 +90,7 @@ module threshold_ctl (
         if (code > FULL_SCALE - 1)
             code = FULL_SCALE - 1;
 
-        if (current == PULSE && (channel == 3'd0 || channel == 3'd4))
+        if (current == PULSE && (channel == 3'd1 || channel == 3'd5))
             charge <= PULSE_CODE;
         else if (current >= FIRST_TRIAL && current < FIRST_TRIAL + STEPS)
             charge <= code[9:0];

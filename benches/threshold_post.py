@@ -1,7 +1,8 @@
 """Decision thresholds in sampled charge, from the threshold bench's four transients in its run folder.
 
 In each transient the sharing kernel h(-1) to h(2) comes from the preamplifier responses to a dark frame
-and to a frame with a pulse on channels 0 and 4, normalised to a sum of 1 with equal channel gains assumed.
+and to the frame after it, with a pulse on channels 1 and 5, normalised to a sum of 1 with equal channel
+gains assumed.
 Each decision's sampled charge is then the sum of h(j) times the charge of the bit j places earlier, and a
 channel's threshold is the midpoint of the bracket between a sampled charge decided 0 and the next one up
 decided 1 that leaves the fewest decisions on the wrong side (none when the kernel explains every decision).
@@ -23,6 +24,7 @@ CENTRE_FC = 12.0
 RESOLUTION_FC = 0.05
 DARK_FC = 0.5
 PULSE_FC = 10.0
+PULSED = (1, 5)
 OUTPUTS = [f"xdut.xch{k}.out{side}" for k in range(CHANNELS) for side in "pn"]
 NAMES = ["vdd", "temp_c", "word_clk", *(f"data{k}" for k in range(CHANNELS)), *OUTPUTS, "light_charge"]
 
@@ -36,7 +38,10 @@ class Transient:
 
     def __init__(self, run):
         self.time_ns = run["time"] * 1e9
-        self.vdd = float(np.mean(run["vdd"]))
+        self.vdd = float(np.median(run["vdd"]))
+        if np.any(np.abs(run["vdd"] - self.vdd) > 0.1 * self.vdd):
+            stop = self.time_ns[np.argmax(np.abs(run["vdd"] - self.vdd) > 0.1 * self.vdd)]
+            raise vectors.BenchDataError(f"the transient at {self.vdd:g} V reads no supply from {stop:.1f} ns on, so it stopped early")
         self.temp = float(np.mean(run["temp_c"]))
         self.run = run
         bits = int((self.time_ns[-1] - FIRST_EDGE_NS) // BIT_NS)
@@ -81,28 +86,32 @@ class Transient:
 
 
 def pulse_frame(transient):
-    """First bit of the kernel pulse frame, which follows two dark frames."""
+    """First bit of the kernel pulse frame, which follows a dark frame."""
     frames = transient.frames()
-    for index in range(2, len(frames)):
+    for index in range(1, len(frames)):
         start, charges = frames[index]
-        pulsed = (charges[0] > PULSE_FC and charges[4] > PULSE_FC
-                  and np.all(np.abs(np.delete(charges, [0, 4])) < DARK_FC))
-        if pulsed and all(np.all(np.abs(frames[index - back][1]) < DARK_FC) for back in (1, 2)):
+        pulsed = (all(charges[k] > PULSE_FC for k in PULSED)
+                  and np.all(np.abs(np.delete(charges, PULSED)) < DARK_FC))
+        if pulsed and np.all(np.abs(frames[index - 1][1]) < DARK_FC):
             return start
-    raise vectors.BenchDataError("no frame with a pulse on channels 0 and 4 after two dark frames")
+    raise vectors.BenchDataError("no frame with a pulse on channels 1 and 5 after a dark frame")
 
 
 def kernel(transient, pulse):
-    """h(-1) comes from channel 0's pulse alone, because channel 3 also carries channel 0's pulse three bits on."""
-    reference = pulse - 2 * CHANNELS
-    dark = {k: transient.response(reference + k) for k in range(CHANNELS)}
+    """Taps from the pulses on channels 1 and 5, against the dark frame before them.
+
+    h(-1) and h(2) come from channel 1's pulse alone, because channel 4 also carries channel 1's pulse
+    three bits on and channel 7 carries the first trial of the search through h(-1).
+    """
+    first, second = (pulse + k for k in PULSED)
+    dark = {k: transient.response(pulse - CHANNELS + k) for k in range(CHANNELS)}
 
     def gain(bit, source):
         return (transient.response(bit) - dark[transient.channel(bit)]) / transient.charge_fc[source]
 
-    raw = {-1: gain(pulse - 1, pulse)}
-    for j in (0, 1, 2):
-        raw[j] = (gain(pulse + j, pulse) + gain(pulse + 4 + j, pulse + 4)) / 2
+    raw = {-1: gain(first - 1, first), 2: gain(first + 2, first)}
+    for j in (0, 1):
+        raw[j] = (gain(first + j, first) + gain(second + j, second)) / 2
     total = sum(raw.values())
     if abs(raw[0]) < 0.3 * abs(total) or total == 0:
         raise vectors.BenchDataError(f"the pulse responses {raw} do not look like a sampler's")
@@ -139,7 +148,9 @@ def thresholds(transient):
     found = {}
     for k, (zeros, ones) in decided.items():
         if not zeros or not ones:
-            raise vectors.BenchDataError(f"channel {k} decided only {'ones' if ones else 'zeros'}, so its threshold lies outside the search")
+            if ones:
+                raise vectors.BenchDataError(f"channel {k} decided only ones, the lowest at {min(ones):.2f} fC, so its threshold lies below the search")
+            raise vectors.BenchDataError(f"channel {k} decided only zeros, the highest at {max(zeros):.2f} fC, so its threshold lies above the search")
         best = bracket(zeros, ones)
         if best is None or best[0] > (len(zeros) + len(ones)) // 4:
             raise vectors.BenchDataError(f"channel {k}'s decisions do not follow its sampled charge")

@@ -176,6 +176,26 @@ A decision on the wrong side
    number and fails if the bracket is wider than 0.1 fC or a quarter of the decisions are on
    the wrong side.
 
+Time step at a decision
+   Two mismatch samples of the threshold bench stopped with "timestep too small" and no
+   trouble node, at 759 ns and 800 ns, each 1.1 to 1.6 ns after a strobe while the bisection
+   held a slicer within a few tenths of a millivolt of its trip point. The decision lines fed
+   d_cosim directly, and d_cosim cannot abandon a time step, so a data edge that arrived during
+   a slow regeneration forced the analog step back to the event. Fix: word_clk and the
+   decisions reach the controller through XSPICE flip-flops clocked on the falling edge of tick,
+   0.1 ns before a strobe, so the controller sees an input only at tick edges. Eight transients
+   of two samples have run through since.
+
+Threshold run length
+   Four extremes of 1160 ns took about 70 CPU minutes a sample. Fix: one dark frame before the
+   kernel pulse instead of two, with the pulse on channels 1 and 5 so that h(-1) is read on
+   channel 0 against the same dark frame; a search from 4.8 to 19.2 fC of sampled charge with a
+   guard of 1/32 of the bracket in nine steps instead of 0 to 25.6 fC with 1/16 in twelve; the
+   transient ends one bit after the last decisions are carried, at 830 ns. A model of the search
+   with the measured kernel gave brackets under 0.1 fC in 300 of 300 runs with thresholds from
+   6 to 18 fC. Below about 2.5 fC the neighbours' carry alone exceeds the target, so no
+   schedule that searches every channel at once can reach a lower threshold.
+
 Controller build
    Verilator refused a 10-bit sum into a 9-bit output and the reserved word ``before``, and
    mixing unsigned registers with signed numbers wrapped negative charges. Fix: explicit

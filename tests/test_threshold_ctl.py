@@ -22,10 +22,10 @@ def log(tmp_path_factory):
 
 def test_schedule(log):
     codes, _ = log
-    assert all(codes[n] == 0 for n in range(0, 24))
-    assert [codes[n] for n in range(24, 32)] == [800, 0, 0, 0, 800, 0, 0, 0]
-    assert all(codes[n] > 0 for n in range(32, 128))
-    assert all(codes[n] == 0 for n in range(128, 160))
+    assert all(codes[n] == 0 for n in range(0, 16))
+    assert [codes[n] for n in range(16, 24)] == [0, 800, 0, 0, 0, 800, 0, 0]
+    assert all(codes[n] > 0 for n in range(24, 96))
+    assert all(codes[n] == 0 for n in range(96, 160))
 
 
 def test_bisection_brackets_each_threshold(log):
@@ -33,7 +33,7 @@ def test_bisection_brackets_each_threshold(log):
     charge = {n: 0.025 * code for n, code in codes.items()}
     for k, threshold in enumerate(THRESHOLDS):
         zeros, ones = [], []
-        for n in range(32 + k, 128, 8):
+        for n in range(24 + k, 96, 8):
             sampled = sum(tap * charge[n - j] for j, tap in KERNEL.items())
             (ones if decisions[n] else zeros).append(sampled)
         assert max(zeros) < threshold < min(ones)

@@ -19,10 +19,10 @@ def schedule(thresholds, phase_zero, decide):
     """Bit charges and decisions of an ideal receiver under a bisection in sampled charge."""
     bits = phase_zero + 8 * 20
     charge, decision = np.zeros(bits), np.zeros(bits, dtype=int)
-    low, high = [0.0] * 8, [25.6] * 8
-    first = phase_zero + 8 * 4
-    charge[first - 8] = charge[first - 4] = 20.0
-    for frame in range(12):
+    low, high = [4.8] * 8, [19.2] * 8
+    first = phase_zero + 8 * 3
+    charge[first - 7] = charge[first - 3] = 20.0
+    for frame in range(9):
         for k in range(8):
             n = first + 8 * frame + k
             if frame:
@@ -37,7 +37,7 @@ def schedule(thresholds, phase_zero, decide):
             # the previous bit is decided once this one, its h(-1) neighbour, is known
             sampled = sum(tap * charge[n - 1 - j] for j, tap in KERNEL.items())
             decision[n - 1] = decide(sampled, thresholds[(k - 1) % 8]) if (frame or k) else 0
-    last = first + 8 * 12 - 1
+    last = first + 8 * 9 - 1
     decision[last] = decide(sum(tap * charge[last - j] for j, tap in KERNEL.items()), thresholds[7])
     return charge, decision
 
@@ -69,10 +69,10 @@ def write_transient(path, vdd=1.08, temp=-40.0, thresholds=THRESHOLDS, phase_zer
     np.savetxt(path, table, fmt="%.9e", header=" ".join(["time", *post.NAMES]), comments="")
 
 
-def write_run(folder, shifts=None, **options):
+def write_run(folder, shifts=None, thresholds=THRESHOLDS, **options):
     for point in post.EXTREMES:
-        thresholds = [threshold + (shifts or {}).get(point, 0.0) for threshold in THRESHOLDS]
-        write_transient(folder / f"threshold_{point[0]}_{point[1]:g}.txt", *point, thresholds=thresholds, **options)
+        shifted = [threshold + (shifts or {}).get(point, 0.0) for threshold in thresholds]
+        write_transient(folder / f"threshold_{point[0]}_{point[1]:g}.txt", *point, thresholds=shifted, **options)
     return folder
 
 
@@ -111,9 +111,39 @@ def test_inverted_decisions_fail(tmp_path):
         post.measure(tmp_path)
 
 
+@pytest.mark.parametrize("threshold, where", [(2.5, "below"), (21.0, "above")])
+def test_threshold_outside_search_fails(tmp_path, threshold, where):
+    write_run(tmp_path, thresholds=[*THRESHOLDS[:3], threshold, *THRESHOLDS[4:]])
+    with pytest.raises(vectors.BenchDataError, match=f"channel 3 .* {where} the search"):
+        post.measure(tmp_path)
+
+
 def test_short_run_fails(tmp_path):
-    write_run(tmp_path, end_bit=3 + 8 * 16 + 2)
+    write_run(tmp_path, end_bit=3 + 8 * 12 + 2)
     with pytest.raises(vectors.BenchDataError, match="ended too early"):
+        post.measure(tmp_path)
+
+
+def test_stopped_transient_fails(tmp_path):
+    write_run(tmp_path)
+    path = tmp_path / "threshold_1.32_-40.txt"
+    table = np.loadtxt(path, skiprows=1)
+    table[table[:, 0] > 600e-9, 1:] = 0.0
+    np.savetxt(path, table, fmt="%.9e", header=" ".join(["time", *post.NAMES]), comments="")
+    with pytest.raises(vectors.BenchDataError, match="stopped early"):
+        post.measure(tmp_path)
+
+
+def test_third_pulse_fails(tmp_path):
+    write_run(tmp_path)
+    path = tmp_path / "threshold_1.08_85.txt"
+    table = np.loadtxt(path, skiprows=1)
+    time_ns = table[:, 0] * 1e9
+    # 20 fC more on channel 0 of the pulse frame, which starts at bit 19
+    start = post.FIRST_EDGE_NS + post.BIT_NS * 19
+    table[:, 1 + post.NAMES.index("light_charge")] += 20e-15 * np.clip((time_ns - start) / post.BIT_NS, 0, 1)
+    np.savetxt(path, table, fmt="%.9e", header=" ".join(["time", *post.NAMES]), comments="")
+    with pytest.raises(vectors.BenchDataError, match="no frame with a pulse"):
         post.measure(tmp_path)
 
 

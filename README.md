@@ -119,7 +119,8 @@ The looser settings gave the same bit errors and a decision-point signal 0.2% ap
 trtol=20 stopped on a time step too small at ss_cold and with the trapezoidal rule, so the
 benches keep the default tolerances and a 0.2 ns cap (doc/failures.rst). The `minutes` of each
 bench in signoff/fiemux.toml are set above these runs, with room for a machine whose every core
-is busy: receive 100, threshold 150 (four transients of 1160 ns), noise 90 (one run at ss_cold
+is busy: receive 100, threshold 120 (four transients of 830 ns, 67 wall minutes a sample with
+six to nine runs on eight cores), noise 90 (one run at ss_cold
 did not finish in 40 wall minutes with eleven runs on eight cores), sampler 60 (15 to 30
 measured), trimdac 45 (12 to 18), vstep 20 (7 to 12), pdlight 15 (2 to 4), slicer 10 (about 1.5
 a sample), bias and preamp 5 (under 1).
@@ -127,6 +128,7 @@ a sample), bias and preamp 5 (under 1).
 The whole `signoff run` of this commit had not been timed when this table was written.
 
 That is over the 200 CPU minutes that a 2-core machine can spend inside the CI limit. The
-threshold bench's four samples (about 70 CPU minutes each) and the four receive runs (about 50
-each) are most of it, and the next cut is in the threshold transients and in merging the block
-benches that simulate the whole receiver (sampler, trimdac, pdlight, noise) into one release.
+threshold bench's four samples (62 CPU minutes each, down from about 75 for transients of
+1160 ns) and the four receive runs (about 50 each) are most of it, and the next cut is in
+merging the block benches that simulate the whole receiver (sampler, trimdac, pdlight, noise)
+into one release.
