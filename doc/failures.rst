@@ -178,13 +178,15 @@ A decision on the wrong side
 
 Time step at a decision
    Two mismatch samples of the threshold bench stopped with "timestep too small" and no
-   trouble node, at 759 ns and 800 ns, each 1.1 to 1.6 ns after a strobe while the bisection
-   held a slicer within a few tenths of a millivolt of its trip point. The decision lines fed
-   d_cosim directly, and d_cosim cannot abandon a time step, so a data edge that arrived during
-   a slow regeneration forced the analog step back to the event. Fix: word_clk and the
-   decisions reach the controller through XSPICE flip-flops clocked on the falling edge of tick,
-   0.1 ns before a strobe, so the controller sees an input only at tick edges. Eight transients
-   of two samples have run through since.
+   trouble node, one at 800 ns at 1.08 V and -40 C and one at 759 ns at an extreme that was
+   not recorded. Both times fall 1.1 to 1.6 ns after a strobe for a ring that starts on time,
+   while a slicer held by the search within a few tenths of a millivolt of its trip point was
+   still regenerating. The decision lines fed d_cosim directly, and d_cosim cannot abandon a
+   time step. The stop was not reproduced: sample 1 at 1.08 V and -40 C ran through 780 ns of
+   the old schedule. Fix, not yet tried against the stop itself: word_clk and the decisions
+   reach the controller through XSPICE flip-flops clocked on the falling edge of tick, 0.1 ns
+   before a strobe, so d_cosim sees an input only at tick edges. The eight transients of
+   samples 1 and 2 ran through with it.
 
 Threshold run length
    Four extremes of 1160 ns took about 70 CPU minutes a sample. Fix: one dark frame before the
