@@ -137,15 +137,16 @@ The looser settings gave the same bit errors and a decision-point signal 0.2% ap
 trtol=20 stopped on a time step too small at ss_cold and with the trapezoidal rule, so the
 benches keep the default tolerances and a 0.2 ns cap (doc/failures.rst). The `minutes` of each
 bench in signoff/fiemux.toml are set above these runs, with room for a machine whose every core
-is busy: receive 100, threshold 150 (four transients of 1160 ns), vstep 20 (7 to 12), sampler
+is busy: receive 100, threshold 120 (four transients of 830 ns, 67 wall minutes a sample with
+six to nine runs on eight cores), vstep 20 (7 to 12), sampler
 12 (3.7 to 5.3), noise 10 (3.1 to 3.8), slicer 10 (about 1.5 a sample), trimdac 5 (about 1.6),
 bias and preamp 5 (under 1) and pdlight 2 (0.3).
 
 The whole `signoff run` of this commit had not been timed when this table was written.
 
 That is over the 200 CPU minutes that a 2-core machine can spend inside the CI limit. The
-threshold bench's four samples (about 70 CPU minutes each) and the four receive runs (about 50
-each) are most of it, and the next cut is in the threshold transients.
+threshold bench's four samples (62 CPU minutes each, down from about 75 for transients of
+1160 ns) and the four receive runs (about 50 each) are most of it.
 
 The sampler, trimdac and pdlight benches run on an array fixture (benches/array_fixture.spice) of
 467 transistors. It holds the bias block, the sampling array, eight trim DACs and
