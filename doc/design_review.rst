@@ -59,7 +59,8 @@ First review
      - 28 full-receiver transients take about 4 hours a landing
      - serious
      - one receive run a corner with both charges, one threshold run a mismatch sample, under
-       1100 transistors (1097 now)
+       1100 transistors (1097 now); the block rows and the noise bench's kept share run on
+       fixtures of the sampling array (about 470 transistors) instead of the whole receiver
      - CI log; transistor count by scripts/netlist.py and its test; run times in the README
    * - 9
      - balance code 0 is not flagged

@@ -47,13 +47,22 @@ Reset residue, open
    phase generator whose strobes ended earlier inside the reset phase it fell only to 0.1678%,
    and on the array fixture, which has no slicer, it read 0.180% at tt, 0.541% at ss_hot, 0.343%
    at ss_cold and -0.113% at ff_cold. Most of that was the preamplifier's gate-drain feedback
-   (below), which was still decaying from the large sample when the next one was read. With the
-   input pair neutralised the fixture reads 0.033% at tt, 0.111% at ss_hot, 0.120% at ss_cold
-   and 0.175% at ff_cold, where the next sample lies below the dark frames. The bench now prints
-   the size of the share, because signoff refuses a negative figure against a maximum. At
-   ss_cold the value read just before the strobe is the same 0.12%, so the rest is not the
-   preamplifier's tail, and 60 um reset switches lowered it only from 0.111% to 0.097% at
-   ss_hot, so the reset time constant is not the main cause either. The rest is not yet traced.
+   (below), which moved charge onto the input while the first stage recovered from the large
+   sample. With the input pair neutralised the fixture reads 0.033% at tt, 0.111% at ss_hot,
+   0.120% at ss_cold and 0.175% at ff_cold, where the next sample lies below the dark frames.
+   The bench now prints the size of the share, because signoff refuses a negative figure against
+   a maximum. Four diagnostic runs of the sampler bench at ss_cold, none of them kept, trace the
+   rest. Read just before the strobe the residue is the same 0.12%, and with the preamplifiers
+   replaced by 400 fF it is 0.145%, so it is not the preamplifier. Against a second run with no
+   light, which removes the drift of the dark frames, it is 0.148%, and it decays by a factor of
+   about 3 a frame (0.05% two frames on), as vreset does after a reset takes up a sample. With
+   the bench's ideal 1 pF photodiode replaced by a cap_cmim like the dummy it falls to 0.045%.
+   The follower's slow tail therefore leaves vreset a little off for the next frames, and the
+   difference between the photodiode's capacitance and the dummy's (the cap_cmim is above its
+   nominal value at the wcs corner and below it at bcs, which is why the sign turns at ff_cold)
+   turns that common offset into a differential one. 60 um reset switches lowered the residue
+   only from 0.111% to 0.097% at ss_hot. A faster vreset restore or a larger vreset capacitor is
+   the next trial. Open.
 
 DAC charge through vstep, open
    The trimdac bench reads 0.107 fC of DAC charge on the photodiode node against the dummy at tt
