@@ -61,8 +61,11 @@ Reset residue, open
    difference between the photodiode's capacitance and the dummy's (the cap_cmim is above its
    nominal value at the wcs corner and below it at bcs, which is why the sign turns at ff_cold)
    turns that common offset into a differential one. 60 um reset switches lowered the residue
-   only from 0.111% to 0.097% at ss_hot. A faster vreset restore or a larger vreset capacitor is
-   the next trial. Open.
+   only from 0.111% to 0.097% at ss_hot. Trials of the bias block on the same bench, none
+   landed: a second 4.8 pF on vreset gave 0.0997% at ss_cold, the follower's standing current
+   raised from 40 to 80 uA gave 0.083% at ss_cold and 0.085% at ff_cold, and 120 uA gave 0.053%
+   at ss_cold. The bias block already draws 180 uA at tt against its 200 uA budget, so the extra
+   standing current has to come out of another branch first. Open.
 
 DAC charge through vstep, open
    The trimdac bench reads 0.107 fC of DAC charge on the photodiode node against the dummy at tt
