@@ -76,10 +76,13 @@ DAC charge through vstep, open
    resistor string. Channel 3, which is sampling, has its DAC bus on vstep with 49 units on the
    reference side and 26 on the signal side, so the droop reaches the photodiode node against
    the dummy (31 uV at the step, less 13 uV of drift as vstep recovers across the bench's
-   window).
-   The error is the same in every frame, so the trim takes it up, but the row is not met. A
-   break-before-make drive of the step and rest switches, or a bus that leaves vstep while its
-   channel samples, needs gates that the 1100-transistor budget does not leave room for. Open.
+   window). The error is the same in every frame, so the trim takes it up, but the row is not
+   met. A break-before-make drive of the step and rest switches, or a bus that leaves vstep
+   while its channel samples, needs gates that the 1100-transistor budget does not leave room
+   for. Trials with more decoupling on vstep, not landed, gave 0.059 fC at tt with 24.6 pF and
+   0.043 fC with 36.9 pF. vstep then settles from its resistor string with a time constant of
+   about 90 ns, which would take the bias wake past its 400 ns, and each 6.15 pF cap_cmim adds
+   0.004 mm2. Open.
 
 Clamps to vss and the oxide row
    A trial of the later power-down scheme (sampling switches open, reset switches closed, NMOS
