@@ -80,9 +80,9 @@ DAC charge through vstep, open
    met. A break-before-make drive of the step and rest switches, or a bus that leaves vstep
    while its channel samples, needs gates that the 1100-transistor budget does not leave room
    for. Trials with more decoupling on vstep, not landed, gave 0.059 fC at tt with 24.6 pF and
-   0.043 fC with 36.9 pF. vstep then settles from its resistor string with a time constant of
-   about 90 ns, which would take the bias wake past its 400 ns, and each 6.15 pF cap_cmim adds
-   0.004 mm2. Open.
+   0.043 fC with 36.9 pF. vstep then settles from its 2.5 kOhm resistor string with a time
+   constant of about 90 ns, which alone needs about 420 ns to reach 1% against the bias wake's
+   400 ns (worked out, not simulated), and each 6.15 pF cap_cmim adds 0.004 mm2. Open.
 
 Clamps to vss and the oxide row
    A trial of the later power-down scheme (sampling switches open, reset switches closed, NMOS
