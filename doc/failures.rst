@@ -278,8 +278,9 @@ Looser tolerances stop the receive run
    trtol=20 with klu took a third off the receive run at tt with the same bit errors and a
    decision-point signal 0.2% apart, but stopped on a time step too small at the inverted pwrdn
    node of the bias block 0.3 us into the run at ss_cold. trtol=20 with the trapezoidal rule
-   stopped there at tt, as did klu with abstol=1e-10 and chgtol=1e-13. Fix: the receiver benches
-   keep the default tolerances with method=gear.
+   stopped there at tt, as did klu with abstol=1e-10 and chgtol=1e-13. trtol=20 alone, with gear
+   and the default solver, stopped the same way 0.43 us into the run at ss_cold. Fix: the
+   receiver benches keep the default tolerances with method=gear.
 
 Block benches
 -------------
