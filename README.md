@@ -13,52 +13,65 @@ analog block works at one eighth of the bit rate.
             |  beta multiplier, start-up, pwrdn, ibias_trim -> vbn, vstep, vreset |
             +-------------------------------------------------------------------+
  iph -+-- sampler (8 x 2 x 4 pF, pseudo-differential) --> preamp x8 --> slicer x8 --> data[7:0]
- 1 pF |     ^ switch drives, clamp      ^ trimdac x8 (dac_code, trim_search)   ^ strobes
- clk ---> phases: clock gate, one-hot ring, release hold, drives, DAC steps --> word_clk, trim_clk
+ 1 pF |     ^ switch drives               ^ trimdac x8 (dac_code, trim_search)   ^ strobes
+ clk ---> phases: clock gate, one-hot ring, drives, DAC steps --> word_clk, trim_clk
  pwrdn -> bias, phases
 ```
 
 ## Results
 
-Every figure below is from a schematic simulation (`signoff sim signoff/fiemux.toml BENCH --corner
-CORNER`, netlists with estimated wire loads) of one bench at one corner, made while this commit
-was prepared. The bias, preamp, vstep and slicer benches contain no block that changed since.
-The others ran on receivers that differ from this one as the notes say. Nothing is extracted yet, and the Python model is not built. The trim logic
+Every figure below comes from one whole `signoff run` of commit 9789a16 (schematic simulation,
+netlists with estimated wire loads), made with `.ci/run` in a fresh clone with an empty HOME on
+the 8-core design machine. The commits after it change documents and the reasons in
+signoff/pending only. Nothing is extracted yet, and the Python model is not built. The trim logic
 is not built either, so every bench applies the code that an ideal channel trims to (37) on every
-channel, and the receive bench does not trim.
+channel, and the receive bench does not trim. The verdict was SIGNOFF OPEN: every row that failed
+stands in signoff/pending.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| receive_typical, prbs_errors: bit errors at 24 and 28 fC | 0 | 0 (a) | 0 (a) | not ended (a) | 0 (a) | receive |
-| wake_time (ns) | 1000 | 20 (a) | 76 (a) | not ended (a) | 60 (a) | receive |
-| receive_power (mW) | 2.4 at tt | 2.159 (a) | 1.645 (a) | | 2.841 (a) | receive |
-| powerdown_current (uA) | 2 at tt | 0.351 (a) | 0.930 (a) | | 0.152 (a) | receive |
-| decision-point signal at 24 fC (mV) | | 30.32 (a) | 26.27 (a) | not ended (a) | 33.00 (a) | receive |
+| receive_typical, prbs_errors: bit errors at 24 and 28 fC | 0 | 0 | 0 | 0 | 0 | receive |
+| wake_time (ns) | 1000 | 20 | 76 | 100 | 60 | receive |
+| receive_power (mW) | 2.4 at tt | 2.159 | 1.645 | 1.574 | 2.841 | receive |
+| powerdown_current (uA) | 2 at tt | 0.351 (a) | 0.930 (a) | 0.006 (a) | 58.7 (a) | receive |
+| decision-point signal at 24 fC (mV) | | 30.77 | 26.67 | 27.28 | 33.43 | receive |
+| noise, input-referred (fC rms) | 0.8, stretch 0.6 | 0.394 (b) | 0.459 (b) | 0.369 (b) | 0.333 (b) | noise |
+| threshold_error (fC), 4 samples at tt | 1.5 | 4.65 to 5.86 (unmet, untrimmed) | | | | threshold |
 | bias_startup (ns) | 500 | 178 | 296 | 296 | 231 | bias |
+| bias_wake (ns) | 400 | 269 | 296 | 317 | 248 | bias |
 | vreset_restore (ns) | 400 | 316 | 378 | 246 | 247 | bias |
-| bias_supply (uA) | 200 at tt | 180 | | | | bias |
+| vreset_level (V) | 0.62 to 0.8 | 0.699 | 0.718 | 0.776 | 0.693 | bias |
+| bias_supply (uA) | 200 at tt | 180 | 153 | 150 | 215 | bias |
 | preamp_headroom (V) | 0.3 min | 0.373 | 0.400 | 0.400 | 0.346 | preamp |
 | preamp_gain_drift (%) | 5 | 2.96 | 2.56 | 2.56 | 3.32 | preamp |
-| preamp_settling (ns) | 40 | 25.6 | 34.4 | 25.3 | 17.8 | preamp |
+| preamp_settling (ns) | 40 | 25.9 | 34.9 | 25.6 | 17.9 | preamp |
 | vstep_drift (%) | 0.35 | 0.245 | 0.771 (unmet) | 0.771 (unmet) | 0.298 | vstep |
-| vstep_loaded (V) | 0.219 to 0.242 at tt | 0.2303 | | | | vstep |
-| sampler_kept_share | 0.755 min | 0.7732 (b) | 0.7682 (b) | 0.7683 (b) | 0.7682 (b) | sampler |
-| sampler_residue (%) | 0.1 | 0.180 (b, unmet) | 0.541 (b, unmet) | 0.343 (b, unmet) | -0.113 (b, unmet) | sampler |
-| powerdown_light_oxide (V) | 1.32 | 1.200 (b) | 1.080 (b) | 1.080 (b) | 1.320 (b) | pdlight |
-| dac_step_sign | 1 min | 1 (b) | 1 (b) | 1 (b) | 1 (b) | trimdac |
-| dac_settling (ns) | 1 | 0.340 (b) | 0.546 (b) | 0.529 (b) | 1.287 (b, unmet) | trimdac |
-| dac_diode_charge (fC) | 0.05 | 0.107 (b, unmet) | 0.110 (b, unmet) | 0.103 (b, unmet) | 0.108 (b, unmet) | trimdac |
-| slicer_resolution (ns) | 2 | not run | 1.676 | not run | 0.739 | slicer |
-| noise, input-referred (fC rms) | 0.8, stretch 0.6 | 0.399 (d) | 0.464 (d) | 0.373 (d) | 0.337 (d) | noise |
+| vstep_loaded (V) | 0.219 to 0.242 at tt | 0.2303 | 0.2172 | 0.2160 | 0.2437 | vstep |
+| sampler_kept_share | 0.755 min | 0.7732 (c) | 0.7707 (c) | 0.7684 (c) | 0.7664 (c) | sampler |
+| sampler_residue (%) | 0.1 | 0.033 (c) | 0.111 (c, unmet) | 0.120 (c, unmet) | 0.175 (c, unmet) | sampler |
+| dac_step_sign | 1 min | 1 (c) | 1 (c) | 1 (c) | 1 (c) | trimdac |
+| dac_settling (ns) | 1 | 0.415 (c) | 0.641 (c) | 0.626 (c) | 0.282 (c) | trimdac |
+| dac_diode_charge (fC) | 0.05 | 0.107 (c, unmet) | 0.104 (c, unmet) | 0.103 (c, unmet) | 0.110 (c, unmet) | trimdac |
+| powerdown_light_oxide (V) | 1.32 | 1.200 (c) | 1.080 (c) | 1.080 (c) | 1.320 (c) | pdlight |
+| slicer_resolution (ns) | 2 | 1.081 | 1.676 | 1.521 | 0.735 | slicer |
+| slicer_offset (mV rms, 30 samples) | 3 at tt | 2.25 | | | | slicer |
+| input_offset (mV rms, 30 samples) | 1.1 at tt | 0.646 | | | | slicer |
 
-(a) From the whole `signoff run` of commit 994a0bc. At ss_cold the run had not ended when this
-table was written.
-(b) From the block benches on the array fixture (benches/array_fixture.spice), with the
-preamplifier as it was before its input pair was neutralised (Gate-drain feedback onto the held
-input, in the design failures).
-(d) An estimate from .noise plus kT/C, referred to the input by the kept share of a transient of
+Rows that the specification states at tt alone were still run at every corner, and their other
+corners are shown for reference.
+(a) Supply charge in power-down with the clock running. In these runs some slicer latches start
+from an operating point that leaves their outputs near mid-supply (seven of eight at tt, one at
+ff_cold), and nothing in a noiseless transient moves them, so the figure includes whatever those
+latches draw there (58.7 uA at ff_cold comes from one of them). A latch at a rail would leave
+only leakage, which has not been simulated, and the bench has not yet been changed to start the
+latches at a rail.
+(b) An estimate from .noise plus kT/C, referred to the input by the kept share of a transient of
 the sampling array behind its own bias and switch drives (Cost of the noise bench, in the design
-failures), with the preamplifier before its neutralisation.
+failures).
+(c) From the block benches on the array fixture (benches/array_fixture.spice).
+
+The noise bench's contributions, from runs of its own at each corner with the preamplifier
+before its neutralisation (0.399 fC at tt then, against 0.394 fC in the whole run):
 
 | noise bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -75,9 +88,6 @@ failures), with the preamplifier before its neutralisation.
 | total, input-referred (fC rms) | 0.399 | 0.464 | 0.373 | 0.337 |
 | CPU minutes | 3.5 | 3.1 | 3.7 | 3.8 |
 
-The rows not shown were not run at this commit. `signoff run` runs every row at every corner,
-and the rows that are not met stand in signoff/pending with their figures.
-
 The receiver has 1097 transistors (`make netlist`). At tt the decisions, the preamplifier output
 and the sampling capacitors of channel 0 look as below (doc/receive_tt.png, made by `make
 receive` and `make plot`; this one is from a receive run at tt of the receiver of commit 4a2cd66,
@@ -90,11 +100,11 @@ which is the receiver of this commit).
 | block | netlist | content |
 |---|---|---|
 | bias | spice/bias.spice | beta-multiplier reference with start-up, power-down and 3-bit trim, giving vbn for the preamplifier tails, vstep for the trim DACs and vreset from a PMOS follower |
-| sampler | spice/sampler.spice | signal and reference 4 pF cap_cmim of eight channels with PMOS sampling and reset switches, a 1 pF dummy diode and the power-down clamps |
+| sampler | spice/sampler.spice | signal and reference 4 pF cap_cmim of eight channels with PMOS sampling and reset switches, and a 1 pF dummy diode |
 | preamp | spice/preamp.spice | two rsil-loaded NMOS pairs, gain about 10 |
 | slicer | spice/slicer.spice | StrongARM with a NAND set-reset latch |
 | trimdac | spice/trimdac.spice | 6-bit complementary capacitive DAC with twelve fixed units and a half-code unit |
-| phases | spice/phases.spice | sg13g2_stdcell clock gate, one-hot ring, release counter, switch drives, DAC steps and strobes |
+| phases | spice/phases.spice | sg13g2_stdcell clock gate, one-hot ring, switch drives, DAC steps and strobes |
 | channel, fiemux | spice/channel.spice, spice/fiemux.spice | the levels above, with estimated wire loads |
 
 Device sizes come from the gm/ID tables in gmid/tables, which `make tables` rebuilds from the
@@ -119,55 +129,58 @@ which `make test` prints before the run.
 
 ## Simulation cost
 
-Each full-receiver transient is the cost of a landing. A profile of 400 ns of the receive bench
-at tt took 4223 time points and 17392 Newton iterations of 15.5 ms each, 84% of it in device
-evaluation, so the cost follows the transistor count times the number of edges, and the step cap
-hardly matters. The figures below are CPU time of single runs on the 8-core design machine with
-five to eight other runs going, with the design before its phase ring took trim_clk (1095
-transistors).
+The whole `signoff run` of commit 9789a16 took 81 wall minutes and 572 CPU minutes on the
+8-core design machine (`.ci/run` in a fresh clone, bash's `time`). That is nearly three times
+the 200 CPU minutes that a 2-core machine can spend inside the CI limit, so the run does not yet
+fit such a machine. The whole-receiver transients are most of it.
 
-| run | CPU minutes | CPU s per simulated ns |
-|---|---|---|
-| receive at tt, 3232 ns, step cap 0.2 ns, default tolerances | 49.9 | 0.93 |
-| the same, step cap 1 ns | 49.7 | 0.92 |
-| the same, 1 ns, klu and trtol=20 | 33.6 | 0.62 |
-| the same, 1 ns, trtol=20 and abstol=1e-10 | 37.2 | 0.69 |
+| bench | runs | minutes a run in the whole run | `minutes` |
+|---|---|---|---|
+| receive, 3232 ns | 4 corners | 50 tt, 51 ss_hot, 81 ss_cold, 54 ff_cold | 115 |
+| threshold, four transients of 830 ns | 4 samples at tt | 64 to 66 | 120 |
+| slicer | 4 corners and 30 samples at tt | about 2.5 | 10 |
+| vstep | 4 corners | 4 to 5 | 20 |
+| noise, with its own array transient | 4 corners | about 4 | 10 |
+| sampler, on the array fixture | 4 corners | about 3 | 12 |
+| trimdac, on the array fixture | 4 corners | about 1.5 | 5 |
+| bias, preamp, pdlight | 4 corners | under 1 | 5, 5, 2 |
 
-The looser settings gave the same bit errors and a decision-point signal 0.2% apart at tt, but
-trtol=20 stopped on a time step too small at ss_cold and with the trapezoidal rule, so the
-benches keep the default tolerances and a 0.2 ns cap (doc/failures.rst). The `minutes` of each
-bench in signoff/fiemux.toml are set above these runs, with room for a machine whose every core
-is busy: receive 100, threshold 120 (four transients of 830 ns, 67 wall minutes a sample with
-six to nine runs on eight cores), vstep 20 (7 to 12), sampler
-12 (3.7 to 5.3), noise 10 (3.1 to 3.8), slicer 10 (about 1.5 a sample), trimdac 5 (about 1.6),
-bias and preamp 5 (under 1) and pdlight 2 (0.3).
+These are wall times from the run folders, with each run on one of the eight cores, so they are
+close to CPU time. A separate receive run at tt with five to eight other runs going took 2862 CPU
+seconds (0.885 CPU seconds per simulated ns).
 
-The whole `signoff run` of this commit had not been timed when this table was written.
+A receive run of the 1097-transistor receiver is just over the 45 CPU minutes that the plan
+allows before transistors and time points must be cut at tt, and well over it at ss_cold. A profile of 400 ns
+of the receive bench at tt took 4223 time points and 17392 Newton iterations of 15.5 ms each,
+84% of it in device evaluation. The step cap hardly matters (49.9 CPU minutes at 0.2 ns against
+49.7 at 1 ns, with the same figures), because truncation error sets the steps at every clock and
+strobe edge. Looser tolerances gave the same bit errors at tt and a third less time (klu with
+trtol=20), but trtol=20 stopped on a time step too small at ss_cold with and without klu, and with
+the trapezoidal rule at tt, so the benches keep the default tolerances with method=gear
+(doc/failures.rst).
 
-That is over the 200 CPU minutes that a 2-core machine can spend inside the CI limit. The
-threshold bench's four samples (62 CPU minutes each, down from about 75 for transients of
-1160 ns) and the four receive runs (about 50 each) are most of it.
+The block rows run on fixtures instead of the whole receiver. The sampler, trimdac and pdlight
+benches use benches/array_fixture.spice (467 transistors): the bias block, the sampling array,
+eight trim DACs and preamplifiers with the receiver's wire loads, and the last gates of the phase
+generator (nand2_2 and inv_16 for the switches, nor3_1 and inv_2 for the DAC steps). The selects,
+ring outputs and strobes that feed those gates come from sources whose delays and ramps were read
+from 300 ns whole-receiver transients at each corner, and the fixture's switch and DAC edges land
+within 15 ps of the receiver's at tt and ff_cold and within 31 ps at ss_cold. The benches start
+with the bias awake and every switch closed through the selects, so they skip the wake. Before
+the preamplifier's neutralisation they agreed with the whole receiver at tt within 2% on the kept
+share (0.7732 against 0.7737), the residue (0.180% against 0.177%), the DAC settling (0.340
+against 0.341 ns) and the diode charge (0.107 against 0.107 fC), and within 4% at ss_cold. The
+noise bench takes its kept share and node capacitances from a transient of its own
+(benches/noise_array.spice, 461 transistors), which gave 0.7737 at tt against 0.7735 on the whole
+receiver.
 
-The sampler, trimdac and pdlight benches run on an array fixture (benches/array_fixture.spice) of
-467 transistors. It holds the bias block, the sampling array, eight trim DACs and
-preamplifiers with the receiver's wire loads, and the last gates of the phase generator (nand2_2
-and inv_16 for the switches, nor3_1 and inv_2 for the DAC steps). The selects, ring outputs and
-strobes that feed those gates come from sources whose delays and ramps were read from 300 ns
-whole-receiver transients at each corner. The fixture's switch and DAC edges land within 15 ps of
-the receiver's at tt and ff_cold and within 31 ps at ss_cold. The benches start with the bias
-awake and every switch closed through the selects, so they skip the wake and the operating point
-is still defined. At tt they agree with the whole receiver within 2% on the kept share (0.7732
-against 0.7737), the residue (0.180% against 0.177%), the DAC settling (0.340 against 0.341 ns)
-and the diode charge (0.107 against 0.107 fC), and the oxide reads 1.200 V in both. At ss_cold
-the four figures agree within 4% (the residue reads 0.343% against 0.357%), and at ff_cold the
-settling reads 1.287 against 1.278 ns. The residue
-is about 10 uV on a 5.9 mV sample, so a drift of the dark frames moves it. With two frames left
-to settle it read 0.190%, and the sampler bench leaves four.
-
-Each bench's step cap was checked against a cap four times smaller at tt.
+Each block bench's step cap was checked against a cap four times smaller at tt.
 
 | bench | cap | figure | at the cap | at a quarter of it |
 |---|---|---|---|---|
 | sampler (two settling frames) | 0.5 ns | kept share, residue | 0.7730, 0.1896% | 0.7728, 0.1934% |
 | trimdac | 0.1 ns | settling, diode charge | 0.340 ns, 0.1070 fC | 0.349 ns, 0.1074 fC |
 | pdlight | 0.5 ns | oxide | 1.200 V | 1.200 V |
+| noise | 0.5 ns | kept share, input-referred noise | 0.77370, 0.39857 fC | 0.77338, 0.39864 fC |
+
+The next cuts are in the two whole-receiver benches, which are about 85% of the run.
