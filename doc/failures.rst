@@ -268,6 +268,16 @@ Power-down current read from time points
    had no dc path and made the operating point singular, so it has 1 GOhm to ground and the
    current is switched in after 10 ns.
 
+Slicer latches balanced through power-down, open
+   In the whole run of commit 9789a16 the receive bench started seven of the eight slicer
+   latches at tt, and one at ff_cold, with both outputs near mid-supply (0.61 V at tt, 0.68 V at
+   ff_cold). The operating point found the latches' balanced solution, and in power-down the
+   strobes stay low, so nothing in a noiseless transient moves them until the first strobe after
+   the release. The power-down current is read from that state: 0.351 uA at tt and 58.7 uA at
+   ff_cold, where the one balanced latch draws almost all of it. At ss_hot and ss_cold every
+   latch started at a rail. Open: the bench should start the latches at a rail (a nodeset on
+   each q) and the power-down current be read again.
+
 Step cap of 1 ns
    Capping the receive bench's step at 1 ns instead of 0.2 ns took the run at tt from 49.9 to
    49.7 CPU minutes with the same figures, because the clock and switch edges set the steps. At
