@@ -10,6 +10,9 @@ vpwrdn pwrdn_source 0 pwl(0 {vdd} 102n {vdd} 102.1n 0)
 rpwrdn pwrdn_source pwrdn 1k
 
 btemp temp_c 0 v=temper
+* The operating point otherwise finds the slicer latches' balanced solution, and power-down, where
+* no strobe comes, holds it, so each latch is set to a rail as after any decision.
+.ic v(data0)=0 v(xdut.xch0.xslice.qb)={vdd} v(data1)=0 v(xdut.xch1.xslice.qb)={vdd} v(data2)=0 v(xdut.xch2.xslice.qb)={vdd} v(data3)=0 v(xdut.xch3.xslice.qb)={vdd} v(data4)=0 v(xdut.xch4.xslice.qb)={vdd} v(data5)=0 v(xdut.xch5.xslice.qb)={vdd} v(data6)=0 v(xdut.xch6.xslice.qb)={vdd} v(data7)=0 v(xdut.xch7.xslice.qb)={vdd}
 
 * supply charge in power-down, integrated by the simulator's own rule, so that the current spikes
 * of the clock edges cancel as they do in the circuit (an average over the time points did not at

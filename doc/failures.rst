@@ -268,15 +268,17 @@ Power-down current read from time points
    had no dc path and made the operating point singular, so it has 1 GOhm to ground and the
    current is switched in after 10 ns.
 
-Slicer latches balanced through power-down, open
+Slicer latches balanced through power-down
    In the whole run of commit 9789a16 the receive bench started seven of the eight slicer
    latches at tt, and one at ff_cold, with both outputs near mid-supply (0.61 V at tt, 0.68 V at
    ff_cold). The operating point found the latches' balanced solution, and in power-down the
-   strobes stay low, so nothing in a noiseless transient moves them until the first strobe after
-   the release. The power-down current is read from that state: 0.351 uA at tt and 58.7 uA at
-   ff_cold, where the one balanced latch draws almost all of it. At ss_hot and ss_cold every
-   latch started at a rail. Open: the bench should start the latches at a rail (a nodeset on
-   each q) and the power-down current be read again.
+   strobes stay low, so nothing in a noiseless transient moved them until the first strobe after
+   the release. The power-down current was read from that state: 0.351 uA at tt and 58.7 uA at
+   ff_cold, where the one balanced latch drew almost all of it. A nodeset on each latch did not
+   change the operating point. Fix: an initial condition sets each latch to a rail, as after any
+   decision. Runs of the bench's first 130 ns then read 0.351 uA at tt, 0.930 uA at ss_hot,
+   0.006 uA at ss_cold and 0.152 uA at ff_cold, with every latch at a rail until the first
+   strobe.
 
 Step cap of 1 ns
    Capping the receive bench's step at 1 ns instead of 0.2 ns took the run at tt from 49.9 to
