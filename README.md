@@ -21,12 +21,12 @@ analog block works at one eighth of the bit rate.
 ## Results
 
 Every figure below comes from one whole `signoff run` of commit 9789a16 (schematic simulation,
-netlists with estimated wire loads), made with `.ci/run` in a fresh clone with an empty HOME on
-the 8-core design machine. The commits after it change documents, the reasons in signoff/pending,
-the receive bench's time-out and its start in power-down (note a). Nothing is extracted yet, and the Python model is not built. The trim logic
-is not built either, so every bench applies the code that an ideal channel trims to (37) on every
-channel, and the receive bench does not trim. The verdict was SIGNOFF OPEN: every row that failed
-stands in signoff/pending.
+netlists with estimated wire loads), made with `.ci/run` in a fresh clone with an empty HOME on the
+8-core design machine. The commits after it change documents, the reasons in signoff/pending, the
+receive bench's time-out and its start in power-down (note a). Nothing is extracted yet, and the
+Python model is not built. The trim logic is not built either, so every bench applies the code that
+an ideal channel trims to (37) on every channel, and the receive bench does not trim. The verdict
+was SIGNOFF OPEN: every row that failed stands in signoff/pending.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
