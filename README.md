@@ -101,7 +101,7 @@ which is the receiver of this commit).
 |---|---|---|
 | bias | spice/bias.spice | beta-multiplier reference with start-up, power-down and 3-bit trim, giving vbn for the preamplifier tails, vstep for the trim DACs and vreset from a PMOS follower |
 | sampler | spice/sampler.spice | signal and reference 4 pF cap_cmim of eight channels with PMOS sampling and reset switches, and a 1 pF dummy diode |
-| preamp | spice/preamp.spice | two rsil-loaded NMOS pairs, gain about 10 |
+| preamp | spice/preamp.spice | two rsil-loaded NMOS pairs, gain about 10, the first pair neutralised by cross-coupled cap_cmim |
 | slicer | spice/slicer.spice | StrongARM with a NAND set-reset latch |
 | trimdac | spice/trimdac.spice | 6-bit complementary capacitive DAC with twelve fixed units and a half-code unit |
 | phases | spice/phases.spice | sg13g2_stdcell clock gate, one-hot ring, switch drives, DAC steps and strobes |
