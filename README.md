@@ -64,7 +64,9 @@ from an operating point that left their outputs near mid-supply (seven of eight 
 ff_cold), where power-down held them, and 58.7 uA at ff_cold came from that one latch. The bench
 now sets each latch to a rail at the start (Slicer latches balanced through power-down, in the
 design failures), and runs of its first 130 ns read 0.351 uA at tt, 0.930 uA at ss_hot, 0.006 uA
-at ss_cold and 0.152 uA at ff_cold.
+at ss_cold and 0.152 uA at ff_cold. Whole receive runs of the bench as it is now gave 0 bit
+errors at tt, ss_hot and ff_cold again, with wakes of 20, 68 and 60 ns and the same power and
+decision-point signal.
 (b) An estimate from .noise plus kT/C, referred to the input by the kept share of a transient of
 the sampling array behind its own bias and switch drives (Cost of the noise bench, in the design
 failures).
@@ -146,11 +148,11 @@ fit such a machine. The whole-receiver transients are most of it.
 | bias, preamp, pdlight | 4 corners | under 1 | 5, 5, 2 |
 
 These are wall times from the run folders, with each run on one of the eight cores, so they are
-close to CPU time. A separate receive run at tt with five to eight other runs going took 2862 CPU
-seconds (0.885 CPU seconds per simulated ns).
+close to CPU time. Separate receive runs at tt took 2862 CPU seconds with five to eight other runs
+going and 2651 with three (0.885 and 0.820 CPU seconds per simulated ns).
 
-A receive run of the 1097-transistor receiver is just over the 45 CPU minutes that the plan
-allows before transistors and time points must be cut at tt, and well over it at ss_cold. A profile of 400 ns
+A receive run of the 1097-transistor receiver takes about the 45 CPU minutes that the plan allows
+before transistors and time points must be cut at tt (44 to 48), and well over it at ss_cold. A profile of 400 ns
 of the receive bench at tt took 4223 time points and 17392 Newton iterations of 15.5 ms each,
 84% of it in device evaluation. The step cap hardly matters (49.9 CPU minutes at 0.2 ns against
 49.7 at 1 ns, with the same figures), because truncation error sets the steps at every clock and
