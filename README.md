@@ -65,7 +65,7 @@ ff_cold), where power-down held them, and 58.7 uA at ff_cold came from that one 
 now sets each latch to a rail at the start (Slicer latches balanced through power-down, in the
 design failures), and runs of its first 130 ns read 0.351 uA at tt, 0.930 uA at ss_hot, 0.006 uA
 at ss_cold and 0.152 uA at ff_cold. Whole receive runs of the bench as it is now gave 0 bit
-errors at tt, ss_hot and ff_cold again, with wakes of 20, 68 and 60 ns and the same power and
+errors at all four corners again, with wakes of 20, 68, 100 and 60 ns and the same power and
 decision-point signal.
 (b) An estimate from .noise plus kT/C, referred to the input by the kept share of a transient of
 the sampling array behind its own bias and switch drives (Cost of the noise bench, in the design
