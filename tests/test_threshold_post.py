@@ -124,25 +124,34 @@ def test_short_run_fails(tmp_path):
         post.measure(tmp_path)
 
 
+def edit_run(path, edit):
+    """Rewrite one transient's table in place after edit(table) has changed it."""
+    table = np.loadtxt(path, skiprows=1)
+    edit(table)
+    np.savetxt(path, table, fmt="%.9e", header=" ".join(["time", *post.NAMES]), comments="")
+
+
 def test_stopped_transient_fails(tmp_path):
     write_run(tmp_path)
-    path = tmp_path / "threshold_1.32_-40.txt"
-    table = np.loadtxt(path, skiprows=1)
-    table[table[:, 0] > 600e-9, 1:] = 0.0
-    np.savetxt(path, table, fmt="%.9e", header=" ".join(["time", *post.NAMES]), comments="")
+
+    def stop(table):
+        table[table[:, 0] > 600e-9, 1:] = 0.0
+
+    edit_run(tmp_path / "threshold_1.32_-40.txt", stop)
     with pytest.raises(vectors.BenchDataError, match="stopped early"):
         post.measure(tmp_path)
 
 
 def test_third_pulse_fails(tmp_path):
     write_run(tmp_path)
-    path = tmp_path / "threshold_1.08_85.txt"
-    table = np.loadtxt(path, skiprows=1)
-    time_ns = table[:, 0] * 1e9
+
     # 20 fC more on channel 0 of the pulse frame, which starts at bit 19
-    start = post.FIRST_EDGE_NS + post.BIT_NS * 19
-    table[:, 1 + post.NAMES.index("light_charge")] += 20e-15 * np.clip((time_ns - start) / post.BIT_NS, 0, 1)
-    np.savetxt(path, table, fmt="%.9e", header=" ".join(["time", *post.NAMES]), comments="")
+    def pulse(table):
+        time_ns = table[:, 0] * 1e9
+        start = post.FIRST_EDGE_NS + post.BIT_NS * 19
+        table[:, 1 + post.NAMES.index("light_charge")] += 20e-15 * np.clip((time_ns - start) / post.BIT_NS, 0, 1)
+
+    edit_run(tmp_path / "threshold_1.08_85.txt", pulse)
     with pytest.raises(vectors.BenchDataError, match="no frame with a pulse"):
         post.measure(tmp_path)
 
