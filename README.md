@@ -140,7 +140,7 @@ fit such a machine. The whole-receiver transients are most of it.
 |---|---|---|---|
 | receive, 3232 ns | 4 corners | 50 tt, 51 ss_hot, 81 ss_cold, 54 ff_cold | 115 |
 | threshold, four transients of 830 ns | 4 samples at tt | 64 to 66 | 120 |
-| slicer | 4 corners and 30 samples at tt | about 2.5 | 10 |
+| slicer, 26 transients of 68 to 120 ns | 4 corners and 30 samples at tt | about 0.3 | 1 |
 | vstep | 4 corners | 4 to 5 | 20 |
 | noise, with its own array transient | 4 corners | about 4 | 10 |
 | sampler, on the array fixture | 4 corners | about 3 | 12 |
@@ -148,8 +148,11 @@ fit such a machine. The whole-receiver transients are most of it.
 | bias, preamp, pdlight | 4 corners | under 1 | 5, 5, 2 |
 
 These are wall times from the run folders, with each run on one of the eight cores, so they are
-close to CPU time. Separate receive runs at tt took 2862 CPU seconds with five to eight other runs
-going and 2651 with three (0.885 and 0.820 CPU seconds per simulated ns).
+close to CPU time. The slicer row is from later runs of its present bench, which finds each trip
+point by bisection in place of the ramps of that run, and took 16 to 24 CPU seconds a run at the
+corners and over the 30 samples (ngspice's rusage) against about 2 minutes before. Separate
+receive runs at tt took 2862 CPU seconds with five to eight other runs going and 2651 with three
+(0.885 and 0.820 CPU seconds per simulated ns).
 
 A receive run of the 1097-transistor receiver takes about the 45 CPU minutes that the plan allows
 before transistors and time points must be cut at tt (44 to 48), and well over it at ss_cold. A profile of 400 ns
