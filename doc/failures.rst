@@ -291,8 +291,14 @@ Looser tolerances stop the receive run
    decision-point signal 0.2% apart, but stopped on a time step too small at the inverted pwrdn
    node of the bias block 0.3 us into the run at ss_cold. trtol=20 with the trapezoidal rule
    stopped there at tt, as did klu with abstol=1e-10 and chgtol=1e-13. trtol=20 alone, with gear
-   and the default solver, stopped the same way 0.43 us into the run at ss_cold. Fix: the
-   receiver benches keep the default tolerances with method=gear.
+   and the default solver, stopped the same way 0.43 us into the run at ss_cold. chgtol=1e-13
+   with a 1 ns cap took 37% of the Newton iterations off the first 300 ns at tt (8908 against
+   14074), but the whole run stopped at 1.95 us at tt and at 187 ns at ss_hot, again naming
+   xdut.xbias.enable. That node is the first in the circuit's node list, and at a step of
+   1e-21 s no finite device current can keep a node from converging, so the name points at a
+   solution that went non-finite everywhere, not at the bias block. Stopping the ss_hot run
+   0.006 ns before the failure showed no node more than 0.26 V outside the rails. Fix: the receiver
+   benches keep the default tolerances with method=gear.
 
 Block benches
 -------------

@@ -140,7 +140,7 @@ fit such a machine. The whole-receiver transients are most of it.
 |---|---|---|---|
 | receive, 3232 ns | 4 corners | 50 tt, 51 ss_hot, 81 ss_cold, 54 ff_cold | 115 |
 | threshold, four transients of 830 ns | 4 samples at tt | 64 to 66 | 120 |
-| slicer, 26 transients of 68 to 120 ns | 4 corners and 30 samples at tt | about 0.3 | 1 |
+| slicer, 26 transients of 68 to 120 ns | 4 corners and 30 samples at tt | about 0.3 | 3 |
 | vstep | 4 corners | 4 to 5 | 20 |
 | noise, with its own array transient | 4 corners | about 4 | 10 |
 | sampler, on the array fixture | 4 corners | about 3 | 12 |
