@@ -3,8 +3,10 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CROSSED_BENCHES := bias preamp slicer trimdac sampler vstep pdlight noise
+CROSSED_CORNERS := ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs
 
-.PHONY: help setup test pytest signoff receive plot tables netlist
+.PHONY: help setup test pytest signoff receive crossed plot tables netlist
 
 help: ## list the targets
 	@grep -E '^[a-z]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
@@ -29,6 +31,9 @@ signoff: ## signoff run, whole, on each configuration in signoff/
 
 receive: ## the receive bench at tt, with its figures
 	signoff sim signoff/fiemux.toml receive --corner tt
+
+crossed: ## the block benches at the crossed corners of signoff/crossed/crossed.toml, outside CI
+	signoff sim signoff/crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 2
 
 plot: ## doc/receive_tt.png from the run folder of the last make receive
 	$(PYTHON) scripts/plot_receive.py build/signoff/fiemux.sim.receive/spec/receive/tt doc/receive_tt.png
