@@ -121,7 +121,8 @@ foreach t -40 27 85
       alter @vrest$k[pulse] = [ $v 0 $&delay 100p 100p 47.9n 64n ]
     end
     * vstep settles with about 30 ns, so the last three frames are averaged
-    tran 0.1n 448n
+    * a 0.1 ns cap read the same loaded vstep at tt to 1 uV and a drift 0.0004% higher
+    tran 0.5n 448n
     let mean = -1
     meas tran mean avg v(vstep) from=256n to=448n
     if mean gt 0
