@@ -10,6 +10,10 @@ vpwrdn pwrdn_source 0 pwl(0 {vdd} 102n {vdd} 102.1n 0)
 rpwrdn pwrdn_source pwrdn 1k
 
 btemp temp_c 0 v=temper
+
+* Sparse 1.3 spent 30% of a run at ss_cold factoring the matrix. KLU gives the same figures.
+.option klu
+
 * The operating point otherwise finds the slicer latches' balanced solution, and power-down, where
 * no strobe comes, holds it, so each latch is set to a rail as after any decision.
 .ic v(data0)=0 v(xdut.xch0.xslice.qb)={vdd} v(data1)=0 v(xdut.xch1.xslice.qb)={vdd} v(data2)=0 v(xdut.xch2.xslice.qb)={vdd} v(data3)=0 v(xdut.xch3.xslice.qb)={vdd} v(data4)=0 v(xdut.xch4.xslice.qb)={vdd} v(data5)=0 v(xdut.xch5.xslice.qb)={vdd} v(data6)=0 v(xdut.xch6.xslice.qb)={vdd} v(data7)=0 v(xdut.xch7.xslice.qb)={vdd}

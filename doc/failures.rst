@@ -300,6 +300,16 @@ Looser tolerances stop the receive run
    0.006 ns before the failure showed no node more than 0.26 V outside the rails. Fix: the receiver
    benches keep the default tolerances with method=gear.
 
+Factorisation at ss_cold
+   A receive run took 81 CPU minutes at ss_cold against about 50 at tt. A profile of its first
+   300 ns had the same Newton iterations as tt (14705 against 14074) but spent 100 of its 338
+   seconds factoring the matrix with Sparse 1.3, against 15 of 187 at tt, and six times as long
+   reordering it. KLU factored the same 300 ns in 9 seconds. Fix: the receive bench uses KLU. Whole runs then
+   gave the same figures at all four corners (bit errors, wake, power, power-down current and
+   decision-point signal to four digits) in 2411, 2383, 2445 and 2546 CPU seconds at tt, ss_hot,
+   ss_cold and ff_cold, with ten runs sharing the eight cores. A 0.5 ns step cap on top took
+   another 4% off at ss_cold and ff_cold with the same figures, and is not used.
+
 Block benches
 -------------
 
