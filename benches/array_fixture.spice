@@ -1,26 +1,6 @@
 * sampling array, bias and channel loads with the phase drivers of the receiver
 
-* supply and static pins
-vsupply vdd 0 {vdd}
-vlogic_high logic_high 0 {vdd}
-rtrim_search 0 trim_search 1k
-ribias_trim0 0 ibias_trim0 1k
-ribias_trim1 0 ibias_trim1 1k
-ribias_trim2 logic_high ibias_trim2 1k
-* code 37 on every channel (100101)
-rcode0 logic_high code0 1k
-rcode1 0 code1 1k
-rcode2 logic_high code2 1k
-rcode3 0 code3 1k
-rcode4 0 code4 1k
-rcode5 logic_high code5 1k
-
-* photodiode
-cdiode iph 0 1p
-
-xbias vdd 0 pwrdn ibias_trim0 ibias_trim1 ibias_trim2 vbn vstep vreset bias
-xsampler 0 iph vreset sw_b0 sw_b1 sw_b2 sw_b3 sw_b4 sw_b5 sw_b6 sw_b7
-+ s0 s1 s2 s3 s4 s5 s6 s7 r0 r1 r2 r3 r4 r5 r6 r7 sampler
+.include $ROOT/benches/array_core.spice
 
 * channel loads
 xload0 vdd 0 s0 r0 vbn vstep step0 rest0 trim_search code0 code1 code2 code3 code4 code5 channel_load
@@ -45,80 +25,11 @@ xwire_outp outp vss cparasitic c=5f
 xwire_outn outn vss cparasitic c=5f
 .ends channel_load
 
-* switch and dac drivers, the last gates of the phase generator
-xpwrdn pwrdn_b pwrdn vdd 0 sg13g2_inv_1
-xpower0 on0 on_b0 pwrdn_b vdd 0 sg13g2_nand2_2
-xdrive0 sw_b0 on0 vdd 0 sg13g2_inv_16
-xpower1 on1 on_b1 pwrdn_b vdd 0 sg13g2_nand2_2
-xdrive1 sw_b1 on1 vdd 0 sg13g2_inv_16
-xpower2 on2 on_b2 pwrdn_b vdd 0 sg13g2_nand2_2
-xdrive2 sw_b2 on2 vdd 0 sg13g2_inv_16
-xpower3 on3 on_b3 pwrdn_b vdd 0 sg13g2_nand2_2
-xdrive3 sw_b3 on3 vdd 0 sg13g2_inv_16
-xpower4 on4 on_b4 pwrdn_b vdd 0 sg13g2_nand2_2
-xdrive4 sw_b4 on4 vdd 0 sg13g2_inv_16
-xpower5 on5 on_b5 pwrdn_b vdd 0 sg13g2_nand2_2
-xdrive5 sw_b5 on5 vdd 0 sg13g2_inv_16
-xpower6 on6 on_b6 pwrdn_b vdd 0 sg13g2_nand2_2
-xdrive6 sw_b6 on6 vdd 0 sg13g2_inv_16
-xpower7 on7 on_b7 pwrdn_b vdd 0 sg13g2_nand2_2
-xdrive7 sw_b7 on7 vdd 0 sg13g2_inv_16
-
-xstep0 step0 strobe1 p0 strobe2 vdd 0 sg13g2_nor3_1
-xrest0 rest0 step0 vdd 0 sg13g2_inv_2
-xstep1 step1 strobe2 p1 strobe3 vdd 0 sg13g2_nor3_1
-xrest1 rest1 step1 vdd 0 sg13g2_inv_2
-xstep2 step2 strobe3 p2 strobe4 vdd 0 sg13g2_nor3_1
-xrest2 rest2 step2 vdd 0 sg13g2_inv_2
-xstep3 step3 strobe4 p3 strobe5 vdd 0 sg13g2_nor3_1
-xrest3 rest3 step3 vdd 0 sg13g2_inv_2
-xstep4 step4 strobe5 p4 strobe6 vdd 0 sg13g2_nor3_1
-xrest4 rest4 step4 vdd 0 sg13g2_inv_2
-xstep5 step5 strobe6 p5 strobe7 vdd 0 sg13g2_nor3_1
-xrest5 rest5 step5 vdd 0 sg13g2_inv_2
-xstep6 step6 strobe7 p6 strobe0 vdd 0 sg13g2_nor3_1
-xrest6 rest6 step6 vdd 0 sg13g2_inv_2
-xstep7 step7 strobe0 p7 strobe1 vdd 0 sg13g2_nor3_1
-xrest7 rest7 step7 vdd 0 sg13g2_inv_2
-
-* wire loads of the receiver
-xwire_iph iph 0 cparasitic c=20f
-xwire_sw0 sw_b0 0 cparasitic c=40f
-xwire_sw1 sw_b1 0 cparasitic c=40f
-xwire_sw2 sw_b2 0 cparasitic c=40f
-xwire_sw3 sw_b3 0 cparasitic c=40f
-xwire_sw4 sw_b4 0 cparasitic c=40f
-xwire_sw5 sw_b5 0 cparasitic c=40f
-xwire_sw6 sw_b6 0 cparasitic c=40f
-xwire_sw7 sw_b7 0 cparasitic c=40f
-xwire_vbn vbn 0 cparasitic c=50f
-xwire_vstep vstep 0 cparasitic c=50f
-xwire_vreset vreset 0 cparasitic c=50f
-xwire_step0 step0 0 cparasitic c=10f
-xwire_rest0 rest0 0 cparasitic c=10f
-xwire_step1 step1 0 cparasitic c=10f
-xwire_rest1 rest1 0 cparasitic c=10f
-xwire_step2 step2 0 cparasitic c=10f
-xwire_rest2 rest2 0 cparasitic c=10f
-xwire_step3 step3 0 cparasitic c=10f
-xwire_rest3 rest3 0 cparasitic c=10f
-xwire_step4 step4 0 cparasitic c=10f
-xwire_rest4 rest4 0 cparasitic c=10f
-xwire_step5 step5 0 cparasitic c=10f
-xwire_rest5 rest5 0 cparasitic c=10f
-xwire_step6 step6 0 cparasitic c=10f
-xwire_rest6 rest6 0 cparasitic c=10f
-xwire_step7 step7 0 cparasitic c=10f
-xwire_rest7 rest7 0 cparasitic c=10f
-
 * phase timing
-* The selects (on_b), ring outputs (p) and strobes are sources whose delays, from the clock's
-* mid crossing to the net's, and ramps (20-80% time over 0.6) were read from 300 ns
-* whole-receiver transients at each corner. The supply picks the set, because ss_hot and
-* ss_cold agree within 10 ps and share their mean. Phase k of a frame starts at the rising
-* clock edge phase0 + k bit. Before release every select is low, which closes every switch as
-* power-down does.
-.param bit=8n frame=64n
+* Delays and ramps were read from 300 ns whole-receiver transients at each corner. The supply
+* picks the set, because ss_hot and ss_cold agree within 10 ps and share their mean. Before
+* release every select is low, which closes every switch as power-down does.
+.param select_before=0
 .param slow={vdd < 1.14} fast={vdd > 1.26}
 .param select_fall={slow ? 439p : fast ? 200p : 283p}
 .param select_fall_ramp={slow ? 218p : fast ? 105p : 149p}
@@ -132,43 +43,3 @@ xwire_rest7 rest7 0 cparasitic c=10f
 .param strobe_rise_ramp={slow ? 313p : fast ? 135p : 210p}
 .param strobe_fall={slow ? 735p : fast ? 321p : 471p}
 .param strobe_fall_ramp={slow ? 254p : fast ? 114p : 166p}
-
-* windows: channel k from the rising edge of phase k to that of phase k+1
-xon_b0 on_b0 phase_source edge={phase0} before=0 idle={vdd} active=0 lead={select_fall} lead_ramp={select_fall_ramp} trail={select_rise} trail_ramp={select_rise_ramp}
-xon_b1 on_b1 phase_source edge={phase0 + bit} before=0 idle={vdd} active=0 lead={select_fall} lead_ramp={select_fall_ramp} trail={select_rise} trail_ramp={select_rise_ramp}
-xon_b2 on_b2 phase_source edge={phase0 + 2*bit} before=0 idle={vdd} active=0 lead={select_fall} lead_ramp={select_fall_ramp} trail={select_rise} trail_ramp={select_rise_ramp}
-xon_b3 on_b3 phase_source edge={phase0 + 3*bit} before=0 idle={vdd} active=0 lead={select_fall} lead_ramp={select_fall_ramp} trail={select_rise} trail_ramp={select_rise_ramp}
-xon_b4 on_b4 phase_source edge={phase0 + 4*bit} before=0 idle={vdd} active=0 lead={select_fall} lead_ramp={select_fall_ramp} trail={select_rise} trail_ramp={select_rise_ramp}
-xon_b5 on_b5 phase_source edge={phase0 + 5*bit} before=0 idle={vdd} active=0 lead={select_fall} lead_ramp={select_fall_ramp} trail={select_rise} trail_ramp={select_rise_ramp}
-xon_b6 on_b6 phase_source edge={phase0 + 6*bit} before=0 idle={vdd} active=0 lead={select_fall} lead_ramp={select_fall_ramp} trail={select_rise} trail_ramp={select_rise_ramp}
-xon_b7 on_b7 phase_source edge={phase0 + 7*bit} before=0 idle={vdd} active=0 lead={select_fall} lead_ramp={select_fall_ramp} trail={select_rise} trail_ramp={select_rise_ramp}
-
-* ring: p<k> high through phase k
-xp0 p0 phase_source edge={phase0} before=0 idle=0 active={vdd} lead={ring_rise} lead_ramp={ring_rise_ramp} trail={ring_fall} trail_ramp={ring_fall_ramp}
-xp1 p1 phase_source edge={phase0 + bit} before=0 idle=0 active={vdd} lead={ring_rise} lead_ramp={ring_rise_ramp} trail={ring_fall} trail_ramp={ring_fall_ramp}
-xp2 p2 phase_source edge={phase0 + 2*bit} before=0 idle=0 active={vdd} lead={ring_rise} lead_ramp={ring_rise_ramp} trail={ring_fall} trail_ramp={ring_fall_ramp}
-xp3 p3 phase_source edge={phase0 + 3*bit} before=0 idle=0 active={vdd} lead={ring_rise} lead_ramp={ring_rise_ramp} trail={ring_fall} trail_ramp={ring_fall_ramp}
-xp4 p4 phase_source edge={phase0 + 4*bit} before=0 idle=0 active={vdd} lead={ring_rise} lead_ramp={ring_rise_ramp} trail={ring_fall} trail_ramp={ring_fall_ramp}
-xp5 p5 phase_source edge={phase0 + 5*bit} before=0 idle=0 active={vdd} lead={ring_rise} lead_ramp={ring_rise_ramp} trail={ring_fall} trail_ramp={ring_fall_ramp}
-xp6 p6 phase_source edge={phase0 + 6*bit} before=0 idle=0 active={vdd} lead={ring_rise} lead_ramp={ring_rise_ramp} trail={ring_fall} trail_ramp={ring_fall_ramp}
-xp7 p7 phase_source edge={phase0 + 7*bit} before=0 idle=0 active={vdd} lead={ring_rise} lead_ramp={ring_rise_ramp} trail={ring_fall} trail_ramp={ring_fall_ramp}
-
-* strobes: strobe<k> high from the falling edge inside phase k-2 to the one inside phase k-1
-xstrobe0 strobe0 phase_source edge={phase0 + 6.5*bit} before=0 idle=0 active={vdd} lead={strobe_rise} lead_ramp={strobe_rise_ramp} trail={strobe_fall} trail_ramp={strobe_fall_ramp}
-xstrobe1 strobe1 phase_source edge={phase0 + 7.5*bit} before=0 idle=0 active={vdd} lead={strobe_rise} lead_ramp={strobe_rise_ramp} trail={strobe_fall} trail_ramp={strobe_fall_ramp}
-xstrobe2 strobe2 phase_source edge={phase0 + 0.5*bit} before=0 idle=0 active={vdd} lead={strobe_rise} lead_ramp={strobe_rise_ramp} trail={strobe_fall} trail_ramp={strobe_fall_ramp}
-xstrobe3 strobe3 phase_source edge={phase0 + 1.5*bit} before=0 idle=0 active={vdd} lead={strobe_rise} lead_ramp={strobe_rise_ramp} trail={strobe_fall} trail_ramp={strobe_fall_ramp}
-xstrobe4 strobe4 phase_source edge={phase0 + 2.5*bit} before=0 idle=0 active={vdd} lead={strobe_rise} lead_ramp={strobe_rise_ramp} trail={strobe_fall} trail_ramp={strobe_fall_ramp}
-xstrobe5 strobe5 phase_source edge={phase0 + 3.5*bit} before=0 idle=0 active={vdd} lead={strobe_rise} lead_ramp={strobe_rise_ramp} trail={strobe_fall} trail_ramp={strobe_fall_ramp}
-xstrobe6 strobe6 phase_source edge={phase0 + 4.5*bit} before=0 idle=0 active={vdd} lead={strobe_rise} lead_ramp={strobe_rise_ramp} trail={strobe_fall} trail_ramp={strobe_fall_ramp}
-xstrobe7 strobe7 phase_source edge={phase0 + 5.5*bit} before=0 idle=0 active={vdd} lead={strobe_rise} lead_ramp={strobe_rise_ramp} trail={strobe_fall} trail_ramp={strobe_fall_ramp}
-
-* one pulse a frame, from edge + lead to the next edge of the same sense + trail
-.subckt phase_source out params: edge=0 before=0 idle=0 active=0 lead=0 lead_ramp=100p trail=0 trail_ramp=100p
-.param first={edge - 2n}
-vsource source 0 pwl(0 {before} {release} {before} {release + 100p} {idle} {first} {idle}
-+ {edge + lead - lead_ramp/2} {idle} {edge + lead + lead_ramp/2} {active}
-+ {edge + bit + trail - trail_ramp/2} {active} {edge + bit + trail + trail_ramp/2} {idle}
-+ {first + frame} {idle}) r={first}
-rsource source out 1k
-.ends phase_source

@@ -1,19 +1,47 @@
 Fiemux threshold bench: bisection of every channel's threshold at the supply and temperature extremes
 
 .include $ROOT/spice/channel.spice
-.include $ROOT/spice/fiemux.spice
-.include $ROOT/benches/receiver_fixture.spice
+.include $ROOT/benches/threshold_fixture.spice
 
 rpwrdn 0 pwrdn 1k
 
-* With pwrdn low the ring latches and the sampling array float, so the operating point gets an
-* empty ring (phase 0 starts at the first clock edge) and the array at vreset.
-.ic v(xdut.xphases.p0)=0 v(xdut.xphases.p1)=0 v(xdut.xphases.p2)=0 v(xdut.xphases.p3)=0 v(xdut.xphases.p4)=0 v(xdut.xphases.p5)=0 v(word_clk)=0 v(xdut.xphases.p7)=0
-.ic v(iph)=0.7 v(xdut.xsampler.dref)=0.7
-.ic v(xdut.s0)=0.7 v(xdut.r0)=0.7 v(xdut.s1)=0.7 v(xdut.r1)=0.7 v(xdut.s2)=0.7 v(xdut.r2)=0.7 v(xdut.s3)=0.7 v(xdut.r3)=0.7 v(xdut.s4)=0.7 v(xdut.r4)=0.7 v(xdut.s5)=0.7 v(xdut.r5)=0.7 v(xdut.s6)=0.7 v(xdut.r6)=0.7 v(xdut.s7)=0.7 v(xdut.r7)=0.7
+* The receiver starts awake with an empty ring, so phase 0 starts at the first rising clock edge
+* (2.05 ns at the mid crossing) and every select stays high until then. With pwrdn low the
+* sampling array floats, so the operating point gets it at vreset. Channel 0's first window
+* opens here at that edge, half a bit sooner than in the receiver, whose latch has not yet seen
+* p7. The frame is dark and precedes the kernel's reference frame.
+.param release=0.1n phase0=2.05n select_before={vdd}
+.ic v(iph)=0.7 v(xsampler.dref)=0.7
+.ic v(s0)=0.7 v(r0)=0.7 v(s1)=0.7 v(r1)=0.7 v(s2)=0.7 v(r2)=0.7 v(s3)=0.7 v(r3)=0.7 v(s4)=0.7 v(r4)=0.7 v(s5)=0.7 v(r5)=0.7 v(s6)=0.7 v(r6)=0.7 v(s7)=0.7 v(r7)=0.7
+
+* phase timing at each extreme
+* Delays and ramps of the phase generator's outputs were read from 300 ns whole-receiver
+* transients at tt with the typical model sections, one at each extreme, by
+* scripts/phase_timing.py (a delay from the clock source's mid crossing to the net's, a ramp
+* as the 20-80% time over 0.6, each the mean over every edge from 66 ns on). The loop below
+* sets vdd and temperature before each reset, and they pick the set.
+.param temperature=27
+.param low={vdd < 1.2} cold={temperature < 27}
+.param select_rise={low ? (cold ? 234p : 229p) : (cold ? 149p : 157p)}
+.param select_rise_ramp={low ? (cold ? 195p : 215p) : (cold ? 133p : 145p)}
+.param select_fall={low ? (cold ? 363p : 358p) : (cold ? 230p : 244p)}
+.param select_fall_ramp={low ? (cold ? 174p : 191p) : (cold ? 112p : 130p)}
+.param ring_rise={low ? (cold ? 511p : 499p) : (cold ? 323p : 342p)}
+.param ring_rise_ramp={low ? (cold ? 129p : 136p) : (cold ? 90p : 105p)}
+.param ring_fall={low ? (cold ? 509p : 498p) : (cold ? 320p : 340p)}
+.param ring_fall_ramp={low ? (cold ? 116p : 123p) : (cold ? 78p : 91p)}
+.param word_rise={low ? (cold ? 529p : 519p) : (cold ? 334p : 356p)}
+.param word_rise_ramp={low ? (cold ? 164p : 168p) : (cold ? 113p : 130p)}
+.param word_fall={low ? (cold ? 525p : 515p) : (cold ? 331p : 353p)}
+.param word_fall_ramp={low ? (cold ? 139p : 152p) : (cold ? 95p : 114p)}
+.param strobe_rise={low ? (cold ? 600p : 597p) : (cold ? 391p : 417p)}
+.param strobe_rise_ramp={low ? (cold ? 242p : 260p) : (cold ? 169p : 194p)}
+.param strobe_fall={low ? (cold ? 593p : 592p) : (cold ? 383p : 411p)}
+.param strobe_fall_ramp={low ? (cold ? 202p : 217p) : (cold ? 133p : 155p)}
 
 * bisection controller (threshold_ctl.v through Verilator)
-* tick leads the clock by 0.1 ns, so that each new charge ramps across its bit boundary
+* tick leads each rising edge of the receiver's clock by 0.1 ns, so that each new charge ramps
+* across its bit boundary
 vtick tick 0 pulse(0 {vdd} 1.895n 10p 10p 3.99n 8n)
 asense [tick word_clk data7 data6 data5 data4 data3 data2 data1 data0] [tick_d word_d decision7 decision6 decision5 decision4 decision3 decision2 decision1 decision0] sense_bridge
 .model sense_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
@@ -34,9 +62,9 @@ adecision1 decision1 tick_b null null decision_q1 null hold
 adecision0 decision0 tick_b null null decision_q0 null hold
 .model hold d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
 
-acontrol [tick_d word_q decision_q7 decision_q6 decision_q5 decision_q4 decision_q3 decision_q2 decision_q1 decision_q0] [code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] controller
+acontrol [tick_d word_q decision_q7 decision_q6 decision_q5 decision_q4 decision_q3 decision_q2 decision_q1 decision_q0] [charge9 charge8 charge7 charge6 charge5 charge4 charge3 charge2 charge1 charge0] controller
 .model controller d_cosim simulation="./threshold_ctl.so" delay=1p
-alevel [code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] [level9 level8 level7 level6 level5 level4 level3 level2 level1 level0] level_bridge
+alevel [charge9 charge8 charge7 charge6 charge5 charge4 charge3 charge2 charge1 charge0] [level9 level8 level7 level6 level5 level4 level3 level2 level1 level0] level_bridge
 .model level_bridge dac_bridge(out_low=0 out_high=1 t_rise=200p t_fall=200p)
 
 * light: 0.025 fC a code over the 8 ns bit, read back through vlight
@@ -56,15 +84,15 @@ set xtrtol=7
 * Each transient starts from an operating point with pwrdn low. The sharing kernel comes from the
 * responses to a dark frame and to 20 fC on channels 1 and 5 (equal channel gains assumed), and
 * threshold_post.py turns each decision's input charges into sampled charge with it. The run ends
-* one bit after word_clk has carried the decisions on the last frame of the search, so that a ring
-* that leaves the operating point a bit late still delivers them (at 85 C it starts a bit early).
+* one bit after word_clk has carried the decisions on the last frame of the search.
 foreach supply 1.08 1.32
   foreach temperature -40 85
     alterparam vdd = $supply
+    alterparam temperature = $temperature
     reset
     option temp = $temperature
     save vdd temp_c word_clk data0 data1 data2 data3 data4 data5 data6 data7 i(vlight)
-    save xdut.xch0.outp xdut.xch0.outn xdut.xch1.outp xdut.xch1.outn xdut.xch2.outp xdut.xch2.outn xdut.xch3.outp xdut.xch3.outn xdut.xch4.outp xdut.xch4.outn xdut.xch5.outp xdut.xch5.outn xdut.xch6.outp xdut.xch6.outn xdut.xch7.outp xdut.xch7.outn
+    save xch0.outp xch0.outn xch1.outp xch1.outn xch2.outp xch2.outn xch3.outp xch3.outn xch4.outp xch4.outn xch5.outp xch5.outn xch6.outp xch6.outn xch7.outp xch7.outn
     tran 0.2n 830n
     meas tran supply_v find v(vdd) at=100n
     meas tran temp_run find v(temp_c) at=100n
@@ -75,13 +103,14 @@ foreach supply 1.08 1.32
       echo threshold transient at $supply V and $temperature C stopped at $&run_end s
     else
       let light_charge = integ(i(vlight))
-      linearize vdd temp_c word_clk data0 data1 data2 data3 data4 data5 data6 data7 xdut.xch0.outp xdut.xch0.outn xdut.xch1.outp xdut.xch1.outn xdut.xch2.outp xdut.xch2.outn xdut.xch3.outp xdut.xch3.outn xdut.xch4.outp xdut.xch4.outn xdut.xch5.outp xdut.xch5.outn xdut.xch6.outp xdut.xch6.outn xdut.xch7.outp xdut.xch7.outn light_charge
+      linearize vdd temp_c word_clk data0 data1 data2 data3 data4 data5 data6 data7 xch0.outp xch0.outn xch1.outp xch1.outn xch2.outp xch2.outn xch3.outp xch3.outn xch4.outp xch4.outn xch5.outp xch5.outn xch6.outp xch6.outn xch7.outp xch7.outn light_charge
       set wr_singlescale
       set wr_vecnames
-      wrdata threshold_{$supply}_{$temperature}.txt vdd temp_c word_clk data0 data1 data2 data3 data4 data5 data6 data7 xdut.xch0.outp xdut.xch0.outn xdut.xch1.outp xdut.xch1.outn xdut.xch2.outp xdut.xch2.outn xdut.xch3.outp xdut.xch3.outn xdut.xch4.outp xdut.xch4.outn xdut.xch5.outp xdut.xch5.outn xdut.xch6.outp xdut.xch6.outn xdut.xch7.outp xdut.xch7.outn light_charge
+      wrdata threshold_{$supply}_{$temperature}.txt vdd temp_c word_clk data0 data1 data2 data3 data4 data5 data6 data7 xch0.outp xch0.outn xch1.outp xch1.outn xch2.outp xch2.outn xch3.outp xch3.outn xch4.outp xch4.outn xch5.outp xch5.outn xch6.outp xch6.outn xch7.outp xch7.outn light_charge
     end
   end
 end
+rusage all
 .endc
 
 .end

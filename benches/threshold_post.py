@@ -25,7 +25,7 @@ RESOLUTION_FC = 0.05
 DARK_FC = 0.5
 PULSE_FC = 10.0
 PULSED = (1, 5)
-OUTPUTS = [f"xdut.xch{k}.out{side}" for k in range(CHANNELS) for side in "pn"]
+OUTPUTS = [f"xch{k}.out{side}" for k in range(CHANNELS) for side in "pn"]
 NAMES = ["vdd", "temp_c", "word_clk", *(f"data{k}" for k in range(CHANNELS)), *OUTPUTS, "light_charge"]
 
 
@@ -69,7 +69,7 @@ class Transient:
     def response(self, bit):
         """Differential preamplifier output of the bit's channel at its strobe."""
         k = self.channel(bit)
-        difference = self.run[f"xdut.xch{k}.outp"] - self.run[f"xdut.xch{k}.outn"]
+        difference = self.run[f"xch{k}.outp"] - self.run[f"xch{k}.outn"]
         return float(np.interp(FIRST_EDGE_NS + BIT_NS * bit + STROBE_NS, self.time_ns, difference))
 
     def decision(self, bit):

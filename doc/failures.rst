@@ -239,7 +239,9 @@ Time step at a decision
    the old schedule. Fix, not yet tried against the stop itself: word_clk and the decisions
    reach the controller through XSPICE flip-flops clocked on the falling edge of tick, 0.1 ns
    before a strobe, so d_cosim sees an input only at tick edges. The eight transients of
-   samples 1 and 2 ran through with it.
+   samples 1 and 2 ran through with it. With the typical model sections in place of the
+   mismatch ones, the whole-receiver deck stopped the same way at 511 ns at 1.32 V and 85 C,
+   0.6 ns after a strobe, so the copies do not prevent the stop.
 
 Threshold run length
    Four extremes of 1160 ns took about 70 CPU minutes a sample. Fix: one dark frame before the
@@ -293,6 +295,25 @@ Looser tolerances stop the receive run
    stopped there at tt, as did klu with abstol=1e-10 and chgtol=1e-13. trtol=20 alone, with gear
    and the default solver, stopped the same way 0.43 us into the run at ss_cold. Fix: the
    receiver benches keep the default tolerances with method=gear.
+
+Threshold bench on the whole receiver
+   Four transients of 830 ns on the whole receiver took about 65 CPU minutes a mismatch sample,
+   260 of the 570 CPU minutes of a whole run. Fix: the bench runs on the threshold fixture, the
+   array fixture with the whole channel behind each sampling pair, where sources stand in for the
+   phase generator's flip-flops and latches. Their delays and ramps were read from 300 ns
+   whole-receiver transients at tt at each of the bench's four extremes
+   (scripts/phase_timing.py), and word_clk is a source with the timing of the ring's sixth
+   output. The fixture has 603 transistors, so a Newton iteration costs about 0.6 of the
+   receiver's, and the sources' corners add about a fifth more time points.
+   With no mismatch, every channel's threshold at 1.08 V and -40 C was within 0.038 fC of the
+   receiver's, and the transient took 449 CPU seconds against 728.
+
+Controller outputs on the trim code nets
+   In the first run on the threshold fixture the controller's digital outputs were still named
+   code0 to code9, and the fixture's trim code nets code0 to code5 took the same names, so
+   ngspice joined them. Every channel then decided 1 in the dark, the kernel pulse read negative
+   and the post script stopped. Fix: the controller's outputs are charge0 to charge9, and a test
+   fails if an XSPICE node of the bench shares its name with a net of the fixture.
 
 Block benches
 -------------

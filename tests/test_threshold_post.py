@@ -1,4 +1,5 @@
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -63,8 +64,8 @@ def write_transient(path, vdd=1.08, temp=-40.0, thresholds=THRESHOLDS, phase_zer
         held = np.searchsorted(strobes, time, side="right") - 1
         columns[f"data{k}"] = np.where(held >= 0, vdd * decision[mine][np.maximum(held, 0)], 0.0)
         difference = np.where(held >= 0, gain * sampled[mine][np.maximum(held, 0)], 0.0) + 0.01 * k
-        columns[f"xdut.xch{k}.outp"] = 1.0 + difference / 2
-        columns[f"xdut.xch{k}.outn"] = 1.0 - difference / 2
+        columns[f"xch{k}.outp"] = 1.0 + difference / 2
+        columns[f"xch{k}.outn"] = 1.0 - difference / 2
     table = np.column_stack([time * 1e-9] + [columns[name] for name in post.NAMES])
     np.savetxt(path, table, fmt="%.9e", header=" ".join(["time", *post.NAMES]), comments="")
 
@@ -196,3 +197,31 @@ def test_bracket_leaves_fewest_wrong():
     assert post.bracket(zeros, ones) == (1, 15.15, 15.16)
     assert post.bracket(ones, zeros)[0] > 4
     assert post.bracket([9.0, 9.5], [9.6, 11.0]) == (0, 9.5, 9.6)
+
+
+def test_deck_writes_what_is_read():
+    deck = (ROOT / "benches/threshold.sp").read_text()
+    written = re.search(r"(?m)^\s*wrdata threshold_\S+ (.+)$", deck).group(1).split()
+    assert written == post.NAMES
+
+
+def spice_nodes(text):
+    nodes = set()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0].lower() in "xrcv" and not line.startswith("*"):
+            nodes.update(word for word in words[1:] if "=" not in word and "{" not in word)
+    return nodes
+
+
+def test_digital_nodes_stay_apart_from_the_fixture():
+    # an XSPICE node that shares its name with an analog net ties the two together
+    deck = (ROOT / "benches/threshold.sp").read_text()
+    digital = set()
+    for vectors_text in re.findall(r"(?m)^a\w+ (.*)$", deck):
+        digital.update(re.findall(r"\w+", vectors_text.rsplit(" ", 1)[0]))
+    analog = set()
+    for name in ("benches/threshold_fixture.spice", "benches/array_core.spice", "spice/channel.spice"):
+        analog |= spice_nodes((ROOT / name).read_text())
+    shared = digital & analog - {"tick", "word_clk", *(f"data{k}" for k in range(8))}
+    assert not shared

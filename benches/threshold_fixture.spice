@@ -1,0 +1,35 @@
+* sampling array, bias and whole channels with the phase drivers of the receiver
+
+.include $ROOT/benches/array_core.spice
+
+* channels and output loads
+xch0 vdd 0 s0 r0 vbn vstep step0 rest0 strobe0 trim_search code0 code1 code2 code3 code4 code5 data0 channel
+xch1 vdd 0 s1 r1 vbn vstep step1 rest1 strobe1 trim_search code0 code1 code2 code3 code4 code5 data1 channel
+xch2 vdd 0 s2 r2 vbn vstep step2 rest2 strobe2 trim_search code0 code1 code2 code3 code4 code5 data2 channel
+xch3 vdd 0 s3 r3 vbn vstep step3 rest3 strobe3 trim_search code0 code1 code2 code3 code4 code5 data3 channel
+xch4 vdd 0 s4 r4 vbn vstep step4 rest4 strobe4 trim_search code0 code1 code2 code3 code4 code5 data4 channel
+xch5 vdd 0 s5 r5 vbn vstep step5 rest5 strobe5 trim_search code0 code1 code2 code3 code4 code5 data5 channel
+xch6 vdd 0 s6 r6 vbn vstep step6 rest6 strobe6 trim_search code0 code1 code2 code3 code4 code5 data6 channel
+xch7 vdd 0 s7 r7 vbn vstep step7 rest7 strobe7 trim_search code0 code1 code2 code3 code4 code5 data7 channel
+cdata0 data0 0 5f
+cdata1 data1 0 5f
+cdata2 data2 0 5f
+cdata3 data3 0 5f
+cdata4 data4 0 5f
+cdata5 data5 0 5f
+cdata6 data6 0 5f
+cdata7 data7 0 5f
+cword_clk word_clk 0 5f
+
+* strobe wire loads of the receiver
+xwire_strobe0 strobe0 0 cparasitic c=10f
+xwire_strobe1 strobe1 0 cparasitic c=10f
+xwire_strobe2 strobe2 0 cparasitic c=10f
+xwire_strobe3 strobe3 0 cparasitic c=10f
+xwire_strobe4 strobe4 0 cparasitic c=10f
+xwire_strobe5 strobe5 0 cparasitic c=10f
+xwire_strobe6 strobe6 0 cparasitic c=10f
+xwire_strobe7 strobe7 0 cparasitic c=10f
+
+* word clock, the ring output of phase 6
+xword_clk word_clk phase_source edge={phase0 + 6*bit} before=0 idle=0 active={vdd} lead={word_rise} lead_ramp={word_rise_ramp} trail={word_fall} trail_ramp={word_fall_ramp}

@@ -36,7 +36,7 @@ was SIGNOFF OPEN: every row that failed stands in signoff/pending.
 | powerdown_current (uA) | 2 at tt | 0.351 (a) | 0.930 (a) | 0.006 (a) | 58.7, now 0.152 (a) | receive |
 | decision-point signal at 24 fC (mV) | | 30.77 | 26.67 | 27.28 | 33.43 | receive |
 | noise, input-referred (fC rms) | 0.8, stretch 0.6 | 0.394 (b) | 0.459 (b) | 0.369 (b) | 0.333 (b) | noise |
-| threshold_error (fC), 4 samples at tt | 1.5 | 4.65 to 5.86 (unmet, untrimmed) | | | | threshold |
+| threshold_error (fC), 4 samples at tt | 1.5 | 4.37 and no figure (unmet, untrimmed) (d) | | | | threshold |
 | bias_startup (ns) | 500 | 178 | 296 | 296 | 231 | bias |
 | bias_wake (ns) | 400 | 269 | 296 | 317 | 248 | bias |
 | vreset_restore (ns) | 400 | 316 | 378 | 246 | 247 | bias |
@@ -71,6 +71,13 @@ decision-point signal.
 the sampling array behind its own bias and switch drives (Cost of the noise bench, in the design
 failures).
 (c) From the block benches on the array fixture (benches/array_fixture.spice).
+(d) From the threshold bench on the threshold fixture (benches/threshold_fixture.spice), in a
+run of its own after commit 9789a16 (`signoff sim signoff/fiemux.toml threshold --corner tt
+--samples 4 -j 2`). Sample 1 read 4.37 fC. In sample 2 channel 4 decided only ones down to 5.19
+fC, below the search, so that sample gives no figure. Samples 3 and 4 were not run to the end. On
+the whole receiver the whole run of 9789a16 read 4.65 to 5.86 fC. A mismatch sample on the fixture
+is a different die from the same sample on the receiver, because the draws follow the netlist's
+order.
 
 The noise bench's contributions, from runs of its own at each corner with the preamplifier
 before its neutralisation (0.399 fC at tt then, against 0.394 fC in the whole run):
@@ -139,7 +146,7 @@ fit such a machine. The whole-receiver transients are most of it.
 | bench | runs | minutes a run in the whole run | `minutes` |
 |---|---|---|---|
 | receive, 3232 ns | 4 corners | 50 tt, 51 ss_hot, 81 ss_cold, 54 ff_cold | 115 |
-| threshold, four transients of 830 ns | 4 samples at tt | 64 to 66 | 120 |
+| threshold, on the threshold fixture, four transients of 830 ns | 4 samples at tt | 31 (e) | 65 |
 | slicer | 4 corners and 30 samples at tt | about 2.5 | 10 |
 | vstep | 4 corners | 4 to 5 | 20 |
 | noise, with its own array transient | 4 corners | about 4 | 10 |
@@ -148,8 +155,10 @@ fit such a machine. The whole-receiver transients are most of it.
 | bias, preamp, pdlight | 4 corners | under 1 | 5, 5, 2 |
 
 These are wall times from the run folders, with each run on one of the eight cores, so they are
-close to CPU time. Separate receive runs at tt took 2862 CPU seconds with five to eight other runs
-going and 2651 with three (0.885 and 0.820 CPU seconds per simulated ns).
+close to CPU time. (e) The threshold bench on the whole receiver took 64 to 66 minutes a sample.
+On the fixture samples 1 and 2 of note (d) took 31.6 and 30.7 minutes, at 97% of a core. Separate
+receive runs at tt took 2862 CPU seconds with five to eight other runs going and 2651 with three
+(0.885 and 0.820 CPU seconds per simulated ns).
 
 A receive run of the 1097-transistor receiver takes about the 45 CPU minutes that the plan allows
 before transistors and time points must be cut at tt (44 to 48), and well over it at ss_cold. A profile of 400 ns
@@ -185,4 +194,34 @@ Each block bench's step cap was checked against a cap four times smaller at tt.
 | pdlight | 0.5 ns | oxide | 1.200 V | 1.200 V |
 | noise | 0.5 ns | kept share, input-referred noise | 0.77370, 0.39857 fC | 0.77338, 0.39864 fC |
 
-The next cuts are in the two whole-receiver benches, which are about 85% of the run.
+The threshold bench runs on benches/threshold_fixture.spice (603 transistors), the array fixture
+with the whole channel (trim DAC, preamplifier and slicer) behind each sampling pair, the strobes
+driving the slicers and the receiver's data and strobe loads. The part common to both fixtures is
+benches/array_core.spice, and after the split the sampler and trimdac benches at tt read the same
+kept share (0.773194), DAC settling (0.4148 ns) and diode charge (0.107055 fC) as before, and a
+residue of 0.0333613% against 0.0333601%. Sources stand in for the phase generator's flip-flops
+and latches, so the selects, ring outputs, strobes and word_clk are PWL sources behind 1 kOhm.
+Their delays and ramps were read by scripts/phase_timing.py from 300 ns whole-receiver transients
+at tt at 1.08 and 1.32 V and at -40 and 85 C, and the bench picks the set of each extreme from vdd
+and the temperature that it sets before each reset. The fixture costs 0.54 CPU seconds a simulated
+ns against 0.88 on the receiver, because a Newton iteration costs about 0.6 of the receiver's and
+the sources' corners add about a fifth more time points.
+
+The fixture was checked against the receiver with no mismatch. The run decks of sample 1 of the
+bench on the receiver (commit 9086873) and on the fixture were switched to the typical model
+sections (mos_tt, res_typ, cap_typ, hbt_typ) and run with ngspice, one extreme a deck.
+
+| threshold at 1.08 V, -40 C (fC) | ch0 | ch1 | ch2 | ch3 | ch4 | ch5 | ch6 | ch7 |
+|---|---|---|---|---|---|---|---|---|
+| whole receiver, 728 CPU s | 11.388 | 11.427 | 11.425 | 11.425 | 11.425 | 11.387 | 11.424 | 11.414 |
+| threshold fixture, 449 CPU s | 11.388 | 11.427 | 11.387 | 11.387 | 11.388 | 11.387 | 11.387 | 11.414 |
+
+Every channel agrees within 0.038 fC, inside the final brackets of 0.025 to 0.05 fC, and the
+sharing kernels agree within 0.003. The receiver's deck at 1.32 V and 85 C stopped on a time step
+too small at 511 ns (Time step at a decision, in the design failures). At 1.08 V and 85 C the
+receiver's deck gave 11.270 to 11.281 fC in 834 CPU seconds, and the fixture's deck has not been
+run there yet, nor either deck at 1.32 V and -40 C.
+
+The threshold bench's four samples now take about 125 CPU minutes instead of 260, which would
+have brought the whole run of 9789a16 to about 440. The receive bench is now the one
+whole-receiver bench, and the next cuts are in it.
