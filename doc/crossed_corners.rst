@@ -62,5 +62,23 @@ Two rows that hold at the locked corners miss at a crossing, and both stand in s
   follower's gate resistor tracks temperature but not the process and passive corners together.
 
 The residue, vstep drift and DAC diode charge, which miss at the locked corners too, miss by
-similar margins here. The phase generator has no block bench of its own, and the whole receiver
-was not run at the crossings.
+similar margins here.
+
+Whole receiver
+--------------
+
+The phase generator has no block bench of its own, so the receive bench ran at the four
+crossings (``make crossed CROSSED_BENCHES=receive``, commit a5de62e, 41 CPU minutes a run).
+
+==============================  ==========  ============  ==========  ==========  ===========
+figure                          limit       ss_cold_high  ff_hot_low  ss_hot_bcs  ff_cold_wcs
+==============================  ==========  ============  ==========  ==========  ===========
+bit errors at 24 and 28 fC      0           0             0           0           0
+wake_time (ns)                  1000        76            20          68          68
+receive_power (mW)              2.4 at tt   2.069         2.239       2.109       2.227
+powerdown_current (uA)          2 at tt     0.012         10.8        0.930       0.152
+decision-point signal (mV)                  31.30         29.00       25.08       36.22
+==============================  ==========  ============  ==========  ==========  ===========
+
+The power-down current at ff_hot_low is the leakage of fast transistors at 85 C. The
+specification states that row at typical, where it reads 0.351 uA.
