@@ -61,7 +61,8 @@ First review
      - one receive run a corner with both charges, one threshold run a mismatch sample, under
        1100 transistors (1097 now); the block rows and the noise bench's kept share run on
        fixtures of the sampling array (about 470 transistors) and the threshold bench on the
-       sampling array with whole channels (603 transistors) instead of the whole receiver
+       sampling array with whole channels (603 transistors) instead of the whole receiver; the
+       receive bench factors with KLU, about 41 CPU minutes a corner
      - CI log; transistor count by scripts/netlist.py and its test; run times in the README
    * - 9
      - balance code 0 is not flagged

@@ -118,7 +118,8 @@ which is the receiver of this commit).
 
 Device sizes come from the gm/ID tables in gmid/tables, which `make tables` rebuilds from the
 kit's models (gmid/sweep.sp and gmid/make_tables.py). The datasheet is doc/datasheet.rst, the
-design review doc/design_review.rst and the design failures met so far doc/failures.rst.
+design review doc/design_review.rst, the design failures met so far doc/failures.rst, and the
+block benches and receive runs at crossed corners doc/crossed_corners.rst.
 
 ## Use
 
@@ -127,6 +128,7 @@ design review doc/design_review.rst and the design failures met so far doc/failu
 | `make setup` | installs what the project uses (ngspice, Icarus Verilog, Verilator, numpy, pytest, matplotlib) |
 | `make test` | pytest, then `signoff run` on each configuration in signoff/; CI runs this |
 | `make receive` | the receive bench at tt, with its figures |
+| `make crossed` | the block benches at four crossed corners, outside CI (`CROSSED_BENCHES=receive` for the whole receiver) |
 | `make netlist` | transistor counts and nets with a single connection |
 | `make tables` | rebuilds the gm/ID tables |
 
