@@ -20,23 +20,23 @@ analog block works at one eighth of the bit rate.
 
 ## Results
 
-Every figure below comes from one whole `signoff run` of commit 9789a16 (schematic simulation,
+Every figure below comes from one whole `signoff run` of commit 8985469 (schematic simulation,
 netlists with estimated wire loads), made with `.ci/run` in a fresh clone with an empty HOME on the
-8-core design machine. The commits after it change documents, the reasons in signoff/pending, the
-receive bench's time-out and its start in power-down (note a). Nothing is extracted yet, and the
-Python model is not built. The trim logic is not built either, so every bench applies the code that
-an ideal channel trims to (37) on every channel, and the receive bench does not trim. The verdict
-was SIGNOFF OPEN: every row that failed stands in signoff/pending.
+8-core design machine. The commits after it change documents only. Nothing is extracted yet, and
+the Python model is not built. The trim logic is not built either, so every bench applies the code
+that an ideal channel trims to (37) on every channel, and the receive bench does not trim. The
+verdict was SIGNOFF OPEN: 23 of 36 items passed, and every row that failed stands in
+signoff/pending.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
 | receive_typical, prbs_errors: bit errors at 24 and 28 fC | 0 | 0 | 0 | 0 | 0 | receive |
-| wake_time (ns) | 1000 | 20 | 76 | 100 | 60 | receive |
+| wake_time (ns) | 1000 | 20 | 68 | 100 | 60 | receive |
 | receive_power (mW) | 2.4 at tt | 2.159 | 1.645 | 1.574 | 2.841 | receive |
-| powerdown_current (uA) | 2 at tt | 0.351 (a) | 0.930 (a) | 0.006 (a) | 58.7, now 0.152 (a) | receive |
+| powerdown_current (uA) | 2 at tt | 0.351 (a) | 0.930 (a) | 0.006 (a) | 0.152 (a) | receive |
 | decision-point signal at 24 fC (mV) | | 30.77 | 26.67 | 27.28 | 33.43 | receive |
 | noise, input-referred (fC rms) | 0.8, stretch 0.6 | 0.394 (b) | 0.459 (b) | 0.369 (b) | 0.333 (b) | noise |
-| threshold_error (fC), 4 samples at tt | 1.5 | 4.37 and no figure (unmet, untrimmed) (d) | | | | threshold |
+| threshold_error (fC), 4 samples at tt | 1.5 | 4.37, none, none, 5.90 (unmet, untrimmed) (d) | | | | threshold |
 | bias_startup (ns) | 500 | 178 | 296 | 296 | 231 | bias |
 | bias_wake (ns) | 400 | 269 | 296 | 317 | 248 | bias |
 | vreset_restore (ns) | 400 | 316 | 378 | 246 | 247 | bias |
@@ -45,7 +45,7 @@ was SIGNOFF OPEN: every row that failed stands in signoff/pending.
 | preamp_headroom (V) | 0.3 min | 0.373 | 0.400 | 0.400 | 0.346 | preamp |
 | preamp_gain_drift (%) | 5 | 2.96 | 2.56 | 2.56 | 3.32 | preamp |
 | preamp_settling (ns) | 40 | 25.9 | 34.9 | 25.6 | 17.9 | preamp |
-| vstep_drift (%) | 0.35 | 0.245 | 0.771 (unmet) | 0.771 (unmet) | 0.298 | vstep |
+| vstep_drift (%) | 0.35 | 0.244 | 0.770 (unmet) | 0.770 (unmet) | 0.298 | vstep |
 | vstep_loaded (V) | 0.219 to 0.242 at tt | 0.2303 | 0.2172 | 0.2160 | 0.2437 | vstep |
 | sampler_kept_share | 0.755 min | 0.7732 (c) | 0.7707 (c) | 0.7684 (c) | 0.7664 (c) | sampler |
 | sampler_residue (%) | 0.1 | 0.033 (c) | 0.111 (c, unmet) | 0.120 (c, unmet) | 0.175 (c, unmet) | sampler |
@@ -53,31 +53,23 @@ was SIGNOFF OPEN: every row that failed stands in signoff/pending.
 | dac_settling (ns) | 1 | 0.415 (c) | 0.641 (c) | 0.626 (c) | 0.282 (c) | trimdac |
 | dac_diode_charge (fC) | 0.05 | 0.107 (c, unmet) | 0.104 (c, unmet) | 0.103 (c, unmet) | 0.110 (c, unmet) | trimdac |
 | powerdown_light_oxide (V) | 1.32 | 1.200 (c) | 1.080 (c) | 1.080 (c) | 1.320 (c) | pdlight |
-| slicer_resolution (ns) | 2 | 1.081 | 1.676 | 1.521 | 0.735 | slicer |
+| slicer_resolution (ns) | 2 | 1.080 | 1.676 | 1.514 | 0.738 | slicer |
 | slicer_offset (mV rms, 30 samples) | 3 at tt | 2.25 | | | | slicer |
 | input_offset (mV rms, 30 samples) | 1.1 at tt | 0.646 | | | | slicer |
 
 Rows that the specification states at tt alone were still run at every corner, and their other
 corners are shown for reference.
-(a) Supply charge in power-down with the clock running. In this run some slicer latches started
-from an operating point that left their outputs near mid-supply (seven of eight at tt, one at
-ff_cold), where power-down held them, and 58.7 uA at ff_cold came from that one latch. The bench
-now sets each latch to a rail at the start (Slicer latches balanced through power-down, in the
-design failures), and runs of its first 130 ns read 0.351 uA at tt, 0.930 uA at ss_hot, 0.006 uA
-at ss_cold and 0.152 uA at ff_cold. Whole receive runs of the bench as it is now gave 0 bit
-errors at all four corners again, with wakes of 20, 68, 100 and 60 ns and the same power and
-decision-point signal.
+(a) Supply charge in power-down with the clock running, with every slicer latch set to a rail at
+the start (Slicer latches balanced through power-down, in the design failures).
 (b) An estimate from .noise plus kT/C, referred to the input by the kept share of a transient of
 the sampling array behind its own bias and switch drives (Cost of the noise bench, in the design
 failures).
 (c) From the block benches on the array fixture (benches/array_fixture.spice).
-(d) From the threshold bench on the threshold fixture (benches/threshold_fixture.spice), in a
-run of its own after commit 9789a16 (`signoff sim signoff/fiemux.toml threshold --corner tt
---samples 4 -j 2`). Sample 1 read 4.37 fC. In sample 2 channel 4 decided only ones down to 5.19
-fC, below the search, so that sample gives no figure. Samples 3 and 4 were not run to the end. On
-the whole receiver the whole run of 9789a16 read 4.65 to 5.86 fC. A mismatch sample on the fixture
-is a different die from the same sample on the receiver, because the draws follow the netlist's
-order.
+(d) From the threshold bench on the threshold fixture (benches/threshold_fixture.spice). Samples
+2 and 3 give no figure, because one channel decided only ones down to the bottom of the search
+(5.19 fC in sample 2, 5.75 fC in sample 3). On the whole receiver the whole run of 9789a16 read
+4.65 to 5.86 fC. A mismatch sample on the fixture is a different die from the same sample on the
+receiver, because the draws follow the netlist's order.
 
 The noise bench's contributions, from runs of its own at each corner with the preamplifier
 before its neutralisation (0.399 fC at tt then, against 0.394 fC in the whole run):
@@ -140,40 +132,40 @@ which `make test` prints before the run.
 
 ## Simulation cost
 
-The whole `signoff run` of commit 9789a16 took 81 wall minutes and 572 CPU minutes on the
-8-core design machine (`.ci/run` in a fresh clone, bash's `time`). That is nearly three times
-the 200 CPU minutes that a 2-core machine can spend inside the CI limit, so the run does not yet
-fit such a machine. The whole-receiver transients are most of it.
+The whole `signoff run` of commit 8985469 took 54 wall minutes and 414 CPU minutes on the 8-core
+design machine (`.ci/run` in a fresh clone with an empty HOME, under `/usr/bin/time`), against 81
+and 572 for commit 9789a16. That is still about twice the 200 CPU minutes that a 2-core machine
+can spend inside the CI limit, so the run does not yet fit such a machine. The receive bench is
+now nearly half of it.
 
 | bench | runs | minutes a run in the whole run | `minutes` |
 |---|---|---|---|
-| receive, 3232 ns | 4 corners | 50 tt, 51 ss_hot, 81 ss_cold, 54 ff_cold | 115 |
-| threshold, on the threshold fixture, four transients of 830 ns | 4 samples at tt | 31 (e) | 65 |
-| slicer, 26 transients of 68 to 120 ns | 4 corners and 30 samples at tt | about 0.3 | 3 |
-| vstep | 4 corners | 4 to 5 | 20 |
-| noise, with its own array transient | 4 corners | about 4 | 10 |
-| sampler, on the array fixture | 4 corners | about 3 | 12 |
-| trimdac, on the array fixture | 4 corners | about 1.5 | 5 |
-| bias, preamp, pdlight | 4 corners | under 1 | 5, 5, 2 |
+| receive, 3232 ns | 4 corners | 48.9 tt, 48.5 ss_hot, 49.9 ss_cold, 52.2 ff_cold | 100 |
+| threshold, on the threshold fixture, four transients of 830 ns | 4 samples at tt | 38.9 to 39.8 | 65 |
+| slicer, 26 transients of 68 to 120 ns | 4 corners and 30 samples at tt | 0.26 to 0.48 | 3 |
+| noise, with its own array transient | 4 corners | 3.4 to 3.9 | 10 |
+| sampler, on the array fixture | 4 corners | 4.4 to 4.5 | 12 |
+| vstep | 4 corners | 2.7 to 3.0 | 20 |
+| trimdac, on the array fixture | 4 corners | 1.5 to 1.8 | 5 |
+| bias, preamp, pdlight | 4 corners | 0.1 to 0.6 | 5, 5, 2 |
 
-These are wall times from the run folders, with each run on one of the eight cores, so they are
-close to CPU time. (e) The threshold bench on the whole receiver took 64 to 66 minutes a sample.
-On the fixture samples 1 and 2 of note (d) took 31.6 and 30.7 minutes, at 97% of a core. The
-slicer row is from later runs of its present bench, which finds each trip point by bisection in
-place of the ramps of that run, and took 16 to 24 CPU seconds a run at the corners and over the
-30 samples (ngspice's rusage) against about 2 minutes before. Separate
-receive runs at tt took 2862 CPU seconds with five to eight other runs going and 2651 with three
-(0.885 and 0.820 CPU seconds per simulated ns).
+These are wall times from the run folders, with each of eight runs on one of the eight cores, so
+they are close to CPU time. With every core busy a run takes about a fifth longer than with a few
+others going: separate receive runs with KLU took 2411, 2383, 2445 and 2546 CPU seconds at tt,
+ss_hot, ss_cold and ff_cold (40 to 42 minutes, 0.75 to 0.79 CPU seconds per simulated ns), and the
+threshold fixture's samples 1 and 2 took 31.6 and 30.7 minutes at 97% of a core.
 
-A receive run of the 1097-transistor receiver takes about the 45 CPU minutes that the plan allows
-before transistors and time points must be cut at tt (44 to 48), and well over it at ss_cold. A profile of 400 ns
-of the receive bench at tt took 4223 time points and 17392 Newton iterations of 15.5 ms each,
-84% of it in device evaluation. The step cap hardly matters (49.9 CPU minutes at 0.2 ns against
-49.7 at 1 ns, with the same figures), because truncation error sets the steps at every clock and
-strobe edge. Looser tolerances gave the same bit errors at tt and a third less time (klu with
-trtol=20), but trtol=20 stopped on a time step too small at ss_cold with and without klu, and with
-the trapezoidal rule at tt, so the benches keep the default tolerances with method=gear
-(doc/failures.rst).
+A receive run of the 1097-transistor receiver therefore takes 40 to 42 CPU minutes on a machine
+that is not saturated and 49 to 52 on one that is, around the 45 minutes that the plan allows
+before transistors and time points must be cut. A profile of its first 300 ns at tt took 3128
+time points and 14074 Newton iterations, 86% of the time in device evaluation. At ss_cold the
+same profile spent 100 of 338 seconds factoring the matrix with Sparse 1.3, which KLU does in 9,
+so the bench uses KLU and ss_cold no longer costs more than tt (Factorisation at ss_cold, in the
+design failures). A 1 ns step cap takes about 10% of the iterations off, and a 0.5 ns cap 4% of a
+whole run at ss_cold and ff_cold with the same figures. Looser tolerances take off a third
+(trtol=20) or 37% (chgtol=1e-13), but every such run stopped at some corner on a time step too
+small, so the benches keep the default tolerances with method=gear (doc/failures.rst). The next
+cut is in transistors: the phase generator holds 608 of them.
 
 The block rows run on fixtures instead of the whole receiver. The sampler, trimdac and pdlight
 benches use benches/array_fixture.spice (467 transistors): the bias block, the sampling array,
@@ -227,6 +219,4 @@ too small at 511 ns (Time step at a decision, in the design failures). At 1.08 V
 receiver's deck gave 11.270 to 11.281 fC in 834 CPU seconds, and the fixture's deck has not been
 run there yet, nor either deck at 1.32 V and -40 C.
 
-The threshold bench's four samples now take about 125 CPU minutes instead of 260, which would
-have brought the whole run of 9789a16 to about 440. The receive bench is now the one
-whole-receiver bench, and the next cuts are in it.
+The threshold bench's four samples took 157 CPU minutes in the whole run instead of 260.
