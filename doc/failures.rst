@@ -93,6 +93,14 @@ Clamps to vss and the oxide row
    landed; the power-down scheme with every switch closed keeps iph at vdd (1.32 V across the
    oxide at ff_cold, 1.20 V at tt).
 
+Kept share with small capacitors, open
+   At ss transistors with bcs passives, 1.08 V and 85 C, a crossing outside the locked corners,
+   the sampler bench read a kept share of 0.7442 against 0.755. The cap_cmim corner makes the
+   sampling capacitors about 10% smaller while the photodiode stays at 1 pF, and the switches
+   are at their slowest there. At ff_cold, with the same passives but fast switches, it is
+   0.766. Larger sampling capacitors or switches would mend it, and both move the other rows.
+   Listed in signoff/pending (doc/crossed_corners.rst).
+
 Trim DAC and vstep
 ------------------
 
@@ -149,6 +157,13 @@ vstep drift at ss, open
    At ss the reference's temperature slope is 0.75% steeper than at tt, which puts vstep's
    spread at 0.77% against 0.35%. A larger rhigh share or a 0.5 um pair moves it only to 0.5
    to 0.6% and costs margin at tt and ff, and wake time. Listed in signoff/pending.
+
+vreset across crossed corners, open
+   vreset read 0.610 V at ff transistors with bcs passives, 1.08 V and 85 C, against 0.62 V,
+   and 0.795 V at ss with wcs, 1.32 V and -40 C. The follower's gate resistor is half rsil so
+   that g tracks the follower's vsg over temperature, but the pmos threshold and the resistor
+   corners move it together at a crossing, and the spread of 0.185 V exceeds the window of
+   0.18 V. Listed in signoff/pending (doc/crossed_corners.rst).
 
 Preamplifier and slicer
 -----------------------
