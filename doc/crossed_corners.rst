@@ -68,7 +68,8 @@ Whole receiver
 --------------
 
 The phase generator has no block bench of its own, so the receive bench ran at the four
-crossings (``make crossed CROSSED_BENCHES=receive``, commit a5de62e, 41 CPU minutes a run).
+crossings (``make crossed CROSSED_BENCHES=receive``, commit a5de62e, schematic, 41 CPU minutes a
+run).
 
 ==============================  ==========  ============  ==========  ==========  ===========
 figure                          limit       ss_cold_high  ff_hot_low  ss_hot_bcs  ff_cold_wcs

@@ -151,7 +151,7 @@ now nearly half of it.
 
 These are wall times from the run folders, with each of eight runs on one of the eight cores, so
 they are close to CPU time. With every core busy a run takes about a fifth longer than with a few
-others going: separate receive runs with KLU took 2411, 2383, 2445 and 2546 CPU seconds at tt,
+others going: separate receive runs of the bench of a5de62e, with KLU, took 2411, 2383, 2445 and 2546 CPU seconds at tt,
 ss_hot, ss_cold and ff_cold (40 to 42 minutes, 0.75 to 0.79 CPU seconds per simulated ns), and the
 threshold fixture's samples 1 and 2 took 31.6 and 30.7 minutes at 97% of a core.
 
