@@ -26,20 +26,22 @@ xwire_outn outn vss cparasitic c=5f
 .ends channel_load
 
 * phase timing
-* Delays and ramps were read from 300 ns whole-receiver transients at each corner. The supply
-* picks the set, because ss_hot and ss_cold agree within 10 ps and share their mean. Before
-* release every select is low, which closes every switch as power-down does.
+* Delays and ramps come from 300 ns whole-receiver transients at each locked corner, made and read
+* by scripts/phase_timing.py (array-deck, array-read), and the lines below are its output. The
+* supply picks the set, so ss_hot and ss_cold share their mean. Their delays agree within 9 ps,
+* their ring and strobe ramps differ by 14 to 22 ps. Before release every select is low, which
+* closes every switch as power-down does.
 .param select_before=0
 .param slow={vdd < 1.14} fast={vdd > 1.26}
-.param select_fall={slow ? 439p : fast ? 200p : 283p}
-.param select_fall_ramp={slow ? 218p : fast ? 105p : 149p}
-.param select_rise={slow ? 287p : fast ? 129p : 184p}
-.param select_rise_ramp={slow ? 261p : fast ? 116p : 172p}
-.param ring_rise={slow ? 625p : fast ? 273p : 398p}
-.param ring_rise_ramp={slow ? 158p : fast ? 78p : 116p}
-.param ring_fall={slow ? 622p : fast ? 272p : 395p}
-.param ring_fall_ramp={slow ? 137p : fast ? 72p : 100p}
-.param strobe_rise={slow ? 746p : fast ? 323p : 481p}
-.param strobe_rise_ramp={slow ? 313p : fast ? 135p : 210p}
-.param strobe_fall={slow ? 735p : fast ? 321p : 471p}
+.param select_fall={slow ? 439p : fast ? 200p : 284p}
+.param select_fall_ramp={slow ? 212p : fast ? 107p : 152p}
+.param select_rise={slow ? 288p : fast ? 129p : 184p}
+.param select_rise_ramp={slow ? 258p : fast ? 116p : 174p}
+.param ring_rise={slow ? 628p : fast ? 273p : 398p}
+.param ring_rise_ramp={slow ? 163p : fast ? 79p : 116p}
+.param ring_fall={slow ? 623p : fast ? 272p : 393p}
+.param ring_fall_ramp={slow ? 142p : fast ? 73p : 99p}
+.param strobe_rise={slow ? 747p : fast ? 324p : 482p}
+.param strobe_rise_ramp={slow ? 312p : fast ? 136p : 209p}
+.param strobe_fall={slow ? 734p : fast ? 323p : 472p}
 .param strobe_fall_ramp={slow ? 254p : fast ? 114p : 166p}

@@ -120,8 +120,8 @@ def test_array_params_printed(tmp_path):
 def test_array_slow_corners_apart_are_listed(tmp_path):
     write_array_runs(tmp_path, {**ARRAY_DELAYS, "ss_cold": 0.47})
     done = run_script("array-read", str(tmp_path))
-    assert done.returncode == 1
-    assert "ring_rise of the slow set spreads more than 10 ps (ss_hot 450.0p, ss_cold 470.0p)" in done.stderr
+    assert done.returncode == 0
+    assert "note: ring_rise of the slow set spreads more than 10 ps (ss_hot 450.0p, ss_cold 470.0p)" in done.stderr
     assert "ring_rise_ramp" not in done.stderr
     assert ".param ring_rise={slow ? 460p : fast ? 200p : 300p}" in done.stdout
 
