@@ -302,6 +302,10 @@ Step cap of 1 ns
    49.7 CPU minutes with the same figures, because the clock and switch edges set the steps. At
    ff_cold, in a run with the ring of latches, it stopped on a time step too small at the
    inverted pwrdn node of the bias block just after release. Fix: the bench keeps 0.2 ns.
+   Tried again on the present design, a 1 ns cap gave the same bit errors, power, power-down
+   current and decision-point signal to four digits at all four corners in 47 to 50 minutes a
+   run against 48 to 52 (eight runs sharing the machine), and moved the wake at ss_hot from 68 to
+   100 ns. It is not used.
 
 Looser tolerances stop the receive run
    trtol=20 with klu took a third off the receive run at tt with the same bit errors and a
@@ -338,6 +342,18 @@ Threshold bench on the whole receiver
    receiver's, and the sources' corners add about a fifth more time points.
    With no mismatch, every channel's threshold at 1.08 V and -40 C was within 0.038 fC of the
    receiver's, and the transient took 449 CPU seconds against 728.
+
+Corners of the phase sources
+   The threshold fixture takes about 20 time points a simulated ns against 10 on the whole
+   receiver, because each of its 25 pwl phase sources has eight corners a frame and every corner
+   restarts the integration with a short step. Tanh steps with the same mid-crossing delays and
+   20-80% times, and 100 ps instead of 10 ps edges on the tick source, took a threshold transient
+   with no mismatch from 55031 to 58838 Newton iterations down to 44019 to 47553. Against the
+   whole receiver its largest threshold difference stayed 0.117 fC (1.32 V, -40 C). On the array
+   fixture, though, the same sources moved the sampler's reset residue from 0.175% to 0.401% at
+   ff_cold and from 0.120% to 0.193% at ss_cold, and its kept share by up to 0.004, so the
+   figures of that bench depend on the shape of the switch edges and not only on their timing.
+   Fix: none; the sources stay pwl.
 
 Controller outputs on the trim code nets
    In the first run on the threshold fixture the controller's digital outputs were still named
