@@ -44,7 +44,9 @@ rpwrdn 0 pwrdn 1k
 * across its bit boundary
 vtick tick 0 pulse(0 {vdd} 1.895n 10p 10p 3.99n 8n)
 asense [tick word_clk data7 data6 data5 data4 data3 data2 data1 data0] [tick_d word_d decision7 decision6 decision5 decision4 decision3 decision2 decision1 decision0] sense_bridge
-.model sense_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+* With a single threshold at vdd/2 one transient stopped on a time step too small while a
+* slicer regenerated, and with hysteresis it ran through.
+.model sense_bridge adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1p fall_delay=1p)
 
 * The controller sees word_clk and the decisions only as copies latched on the falling edge of
 * tick, 0.1 ns before a strobe. A decision that reached d_cosim while its slicer was still

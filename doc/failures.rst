@@ -256,7 +256,14 @@ Time step at a decision
    before a strobe, so d_cosim sees an input only at tick edges. The eight transients of
    samples 1 and 2 ran through with it. With the typical model sections in place of the
    mismatch ones, the whole-receiver deck stopped the same way at 511 ns at 1.32 V and 85 C,
-   0.6 ns after a strobe, so the copies do not prevent the stop.
+   0.6 ns after a strobe, so the copies do not prevent the stop. The fixture's deck with no
+   mismatch stopped there too, at 647 ns. Both ran through at a 0.1 ns cap, and the fixture's
+   also at 0.2 ns with the decision bridge's thresholds at 0.3 and 0.7 of the supply instead
+   of one at half. Fix: the bridge has that hysteresis; the decisions are read at tick, long
+   after every slicer has settled. At 0.2 ns the thresholds of that run lay up to 0.07 fC from
+   those at 0.1 ns. With the hysteresis the bench's four mismatch samples at tt read 4.23, none,
+   none and 5.91 fC against 4.37, none, none and 5.90 before, which is the size of the figure's
+   numerical spread: one decision that turns at a trip point moves a channel's later trials.
 
 Threshold run length
    Four extremes of 1160 ns took about 70 CPU minutes a sample. Fix: one dark frame before the

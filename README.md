@@ -205,18 +205,27 @@ ns against 0.88 on the receiver, because a Newton iteration costs about 0.6 of t
 the sources' corners add about a fifth more time points.
 
 The fixture was checked against the receiver with no mismatch. The run decks of sample 1 of the
-bench on the receiver (commit 9086873) and on the fixture were switched to the typical model
-sections (mos_tt, res_typ, cap_typ, hbt_typ) and run with ngspice, one extreme a deck.
+bench on the receiver (commit 9086873) and on the fixture (commit 54dc332) were switched to the
+typical model sections (mos_tt, res_typ, cap_typ, hbt_typ) and run with ngspice, one extreme a
+deck (schematic).
 
-| threshold at 1.08 V, -40 C (fC) | ch0 | ch1 | ch2 | ch3 | ch4 | ch5 | ch6 | ch7 |
+| threshold (fC) | ch0 | ch1 | ch2 | ch3 | ch4 | ch5 | ch6 | ch7 |
 |---|---|---|---|---|---|---|---|---|
-| whole receiver, 728 CPU s | 11.388 | 11.427 | 11.425 | 11.425 | 11.425 | 11.387 | 11.424 | 11.414 |
-| threshold fixture, 449 CPU s | 11.388 | 11.427 | 11.387 | 11.387 | 11.388 | 11.387 | 11.387 | 11.414 |
+| 1.08 V, -40 C, whole receiver | 11.388 | 11.427 | 11.425 | 11.425 | 11.425 | 11.387 | 11.424 | 11.414 |
+| 1.08 V, -40 C, threshold fixture | 11.388 | 11.427 | 11.387 | 11.387 | 11.388 | 11.387 | 11.387 | 11.414 |
+| 1.08 V, 85 C, whole receiver | 11.270 | 11.273 | 11.274 | 11.275 | 11.275 | 11.275 | 11.275 | 11.281 |
+| 1.08 V, 85 C, threshold fixture | 11.270 | 11.273 | 11.274 | 11.275 | 11.275 | 11.275 | 11.275 | 11.281 |
+| 1.32 V, -40 C, whole receiver | 11.382 | 11.386 | 11.421 | 11.311 | 11.429 | 11.386 | 11.307 | 11.340 |
+| 1.32 V, -40 C, threshold fixture | 11.422 | 11.307 | 11.311 | 11.311 | 11.312 | 11.313 | 11.312 | 11.341 |
+| 1.32 V, 85 C, whole receiver (0.1 ns cap) | 11.308 | 11.311 | 11.312 | 11.312 | 11.313 | 11.312 | 11.312 | 11.336 |
+| 1.32 V, 85 C, threshold fixture (0.1 ns cap) | 11.308 | 11.311 | 11.312 | 11.312 | 11.313 | 11.313 | 11.312 | 11.336 |
 
-Every channel agrees within 0.038 fC, inside the final brackets of 0.025 to 0.05 fC, and the
-sharing kernels agree within 0.003. The receiver's deck at 1.32 V and 85 C stopped on a time step
-too small at 511 ns (Time step at a decision, in the design failures). At 1.08 V and 85 C the
-receiver's deck gave 11.270 to 11.281 fC in 834 CPU seconds, and the fixture's deck has not been
-run there yet, nor either deck at 1.32 V and -40 C.
+The thresholds move in steps of the final brackets (0.025 to 0.05 fC), and the fixture agrees with
+the receiver within 0.038 fC at 1.08 V, within 0.001 fC at 1.32 V and 85 C, and within 0.117 fC
+at 1.32 V and -40 C, where three channels land two to three brackets apart. With no mismatch both
+decks stopped on a time step too small at 1.32 V and 85 C at the bench's 0.2 ns cap, the
+receiver's at 511 ns and the fixture's at 647 ns (Time step at a decision, in the design
+failures), so both were run there at a 0.1 ns cap. A transient took 728 to 834 CPU seconds on
+the receiver at 0.2 ns (1024 at 0.1 ns) and 428 to 558 on the fixture (582 at 0.1 ns).
 
 The threshold bench's four samples took 157 CPU minutes in the whole run instead of 260.
