@@ -338,6 +338,14 @@ Factorisation at ss_cold
    ss_cold and ff_cold, with ten runs sharing the eight cores. A 0.5 ns step cap on top took
    another 4% off at ss_cold and ff_cold with the same figures, and is not used.
 
+Trapezoidal rule in the receive run
+   With the trapezoidal rule in place of gear the first 300 ns at tt took 11801 Newton iterations
+   against 14129, and whole runs at tt, ss_cold and ff_cold took 37 to 38 minutes against 47 to
+   50 (eight runs sharing the machine), with the same bit errors and wake and a decision-point
+   signal within 0.06 mV. At ss_hot the run stopped on a time step too small at 191 ns. Damped
+   with xmu=0.4 it ran through ss_hot, ss_cold and ff_cold in 31 to 34 minutes with the same
+   figures, but stopped at tt at 1.27 us. Fix: none; the bench keeps gear.
+
 Threshold bench on the whole receiver
    Four transients of 830 ns on the whole receiver took about 65 CPU minutes a mismatch sample,
    260 of the 570 CPU minutes of a whole run. Fix: the bench runs on the threshold fixture, the
