@@ -20,7 +20,7 @@ analog block works at one eighth of the bit rate.
 
 ## Results
 
-Every figure below comes from one whole `signoff run` of commit 8985469 (schematic simulation,
+Every figure below comes from one whole `signoff run` of commit fb8717e (schematic simulation,
 netlists with estimated wire loads), made with `.ci/run` in a fresh clone with an empty HOME on the
 8-core design machine. The commits after it change documents only. Nothing is extracted yet, and
 the Python model is not built. The trim logic is not built either, so every bench applies the code
@@ -36,7 +36,7 @@ signoff/pending.
 | powerdown_current (uA) | 2 at tt | 0.351 (a) | 0.930 (a) | 0.006 (a) | 0.152 (a) | receive |
 | decision-point signal at 24 fC (mV) | | 30.77 | 26.67 | 27.28 | 33.43 | receive |
 | noise, input-referred (fC rms) | 0.8, stretch 0.6 | 0.394 (b) | 0.459 (b) | 0.369 (b) | 0.333 (b) | noise |
-| threshold_error (fC), 4 samples at tt | 1.5 | 4.37, none, none, 5.90 (unmet, untrimmed) (d) | | | | threshold |
+| threshold_error (fC), 4 samples at tt | 1.5 | 4.23, none, none, 5.91 (unmet, untrimmed) (d) | | | | threshold |
 | bias_startup (ns) | 500 | 178 | 296 | 296 | 231 | bias |
 | bias_wake (ns) | 400 | 269 | 296 | 317 | 248 | bias |
 | vreset_restore (ns) | 400 | 316 | 378 | 246 | 247 | bias |
@@ -67,7 +67,7 @@ failures).
 (c) From the block benches on the array fixture (benches/array_fixture.spice).
 (d) From the threshold bench on the threshold fixture (benches/threshold_fixture.spice). Samples
 2 and 3 give no figure, because one channel decided only ones down to the bottom of the search
-(5.19 fC in sample 2, 5.75 fC in sample 3). On the whole receiver the whole run of 9789a16 read
+(5.19 fC in sample 2, 5.74 fC in sample 3). On the whole receiver the whole run of 9789a16 read
 4.65 to 5.86 fC. A mismatch sample on the fixture is a different die from the same sample on the
 receiver, because the draws follow the netlist's order.
 
@@ -132,47 +132,52 @@ which `make test` prints before the run.
 
 ## Simulation cost
 
-The whole `signoff run` of commit 8985469 took 54 wall minutes and 414 CPU minutes on the 8-core
-design machine (`.ci/run` in a fresh clone with an empty HOME, under `/usr/bin/time`), against 81
-and 572 for commit 9789a16. That is still about twice the 200 CPU minutes that a 2-core machine
-can spend inside the CI limit, so the run does not yet fit such a machine. The receive bench is
-now nearly half of it.
+The whole `signoff run` of commit fb8717e took 44 wall minutes and 344 CPU minutes on the 8-core
+design machine (`.ci/run` in a fresh clone with an empty HOME, under `/usr/bin/time`), against 54
+and 414 for commit 8985469 and 81 and 572 for commit 9789a16. That is still about 1.7 times the
+200 CPU minutes that a 2-core machine can spend inside the CI limit, so the run does not fit such
+a machine. The receive and threshold benches are 84% of it.
 
 | bench | runs | minutes a run in the whole run | `minutes` |
 |---|---|---|---|
-| receive, 3232 ns | 4 corners | 48.9 tt, 48.5 ss_hot, 49.9 ss_cold, 52.2 ff_cold | 100 |
-| threshold, on the threshold fixture, four transients of 830 ns | 4 samples at tt | 38.9 to 39.8 | 65 |
-| slicer, 26 transients of 68 to 120 ns | 4 corners and 30 samples at tt | 0.26 to 0.48 | 3 |
-| noise, with its own array transient | 4 corners | 3.4 to 3.9 | 10 |
-| sampler, on the array fixture | 4 corners | 4.4 to 4.5 | 12 |
-| vstep | 4 corners | 2.7 to 3.0 | 20 |
-| trimdac, on the array fixture | 4 corners | 1.5 to 1.8 | 5 |
-| bias, preamp, pdlight | 4 corners | 0.1 to 0.6 | 5, 5, 2 |
+| receive, 3232 ns | 4 corners | 40.5 tt, 40.0 ss_hot, 41.3 ss_cold, 42.7 ff_cold | 100 |
+| threshold, on the threshold fixture, four transients of 830 ns | 4 samples at tt | 30.7 to 32.4 | 65 |
+| slicer, 26 transients of 68 to 120 ns | 4 corners and 30 samples at tt | 0.3 to 0.5 | 3 |
+| noise, with its own array transient | 4 corners | 3.3 to 3.9 | 10 |
+| sampler, on the array fixture | 4 corners | 2.7 to 3.0 | 12 |
+| vstep | 4 corners | 2.0 to 2.4 | 20 |
+| trimdac, on the array fixture | 4 corners | 1.2 to 1.4 | 5 |
+| bias, preamp, pdlight | 4 corners | 0.1 to 0.4 | 5, 5, 2 |
 
 These are wall times from the run folders, with each of eight runs on one of the eight cores, so
-they are close to CPU time. With every core busy a run takes about a fifth longer than with a few
-others going: separate receive runs of the bench of a5de62e, with KLU, took 2411, 2383, 2445 and 2546 CPU seconds at tt,
-ss_hot, ss_cold and ff_cold (40 to 42 minutes, 0.75 to 0.79 CPU seconds per simulated ns), and the
-threshold fixture's samples 1 and 2 took 31.6 and 30.7 minutes at 97% of a core.
+they are close to CPU time. The receive bench is the same as in the run of 8985469, where it took
+48.5 to 52.2 minutes a run; separate runs with a few others going took 2411, 2383, 2445 and 2546
+CPU seconds at tt, ss_hot, ss_cold and ff_cold (0.75 to 0.79 CPU seconds per simulated ns), so a
+run's time depends on the load of the machine by about a fifth. The threshold bench's samples
+took 38.9 to 39.8 minutes in that run, so both long benches ran about a fifth faster this time,
+the receive bench with no change at all.
 
-A receive run of the 1097-transistor receiver therefore takes 40 to 42 CPU minutes on a machine
-that is not saturated and 49 to 52 on one that is, around the 45 minutes that the plan allows
-before transistors and time points must be cut. A profile of its first 300 ns at tt took 3128
-time points and 14074 Newton iterations, 86% of the time in device evaluation. At ss_cold the
-same profile spent 100 of 338 seconds factoring the matrix with Sparse 1.3, which KLU does in 9,
-so the bench uses KLU and ss_cold no longer costs more than tt (Factorisation at ss_cold, in the
-design failures). A 1 ns step cap takes about 10% of the iterations off, and a 0.5 ns cap 4% of a
-whole run at ss_cold and ff_cold with the same figures. Looser tolerances take off a third
-(trtol=20) or 37% (chgtol=1e-13), but every such run stopped at some corner on a time step too
-small, so the benches keep the default tolerances with method=gear (doc/failures.rst). The next
-cut is in transistors: the phase generator holds 608 of them.
+A receive run of the 1097-transistor receiver therefore takes 40 to 43 CPU minutes, close to the
+45 minutes that the plan allows before transistors and time points must be cut. A profile of its
+first 300 ns at tt took 3129 time points and 14129 Newton iterations, 91% of the time in device
+evaluation. About five points a ns, the 0.2 ns cap, fall in the quiet half of each clock period,
+and 22 and 45 points go to the rising and falling clock edges and the decisions that follow them.
+At ss_cold the same profile spent 100 of 338 seconds factoring the matrix with Sparse 1.3, which
+KLU does in 9, so the bench uses KLU (Factorisation at ss_cold, in the design failures). Every
+other cut tried left the run as long or stopped it at some corner: a 1 ns step cap, looser
+tolerances (trtol=20, chgtol=1e-13), and the trapezoidal rule, undamped or damped with xmu=0.4,
+which ran 20 to 35% faster where it ran through (doc/failures.rst). The locked rows alone need
+four receive runs and four threshold samples, about 290 CPU minutes at these costs, so the
+200-minute budget cannot be reached by cutting time points. The next cut in transistors is the
+phase generator, which holds 608 of them.
 
 The block rows run on fixtures instead of the whole receiver. The sampler, trimdac and pdlight
 benches use benches/array_fixture.spice (467 transistors): the bias block, the sampling array,
 eight trim DACs and preamplifiers with the receiver's wire loads, and the last gates of the phase
 generator (nand2_2 and inv_16 for the switches, nor3_1 and inv_2 for the DAC steps). The selects,
-ring outputs and strobes that feed those gates come from sources whose delays and ramps were read
-from 300 ns whole-receiver transients at each corner, and the fixture's switch and DAC edges land
+ring outputs and strobes that feed those gates come from sources whose delays and ramps
+scripts/phase_timing.py reads from 300 ns whole-receiver transients at each corner (`array-deck`,
+then `array-read`), and the fixture's switch and DAC edges land
 within 15 ps of the receiver's at tt and ff_cold and within 31 ps at ss_cold. The benches start
 with the bias awake and every switch closed through the selects, so they skip the wake. Before
 the preamplifier's neutralisation they agreed with the whole receiver at tt within 2% on the kept
@@ -228,4 +233,5 @@ receiver's at 511 ns and the fixture's at 647 ns (Time step at a decision, in th
 failures), so both were run there at a 0.1 ns cap. A transient took 728 to 834 CPU seconds on
 the receiver at 0.2 ns (1024 at 0.1 ns) and 428 to 558 on the fixture (582 at 0.1 ns).
 
-The threshold bench's four samples took 157 CPU minutes in the whole run instead of 260.
+The threshold bench's four samples took 126 CPU minutes in the whole run of fb8717e and 157 in that
+of 8985469 (see Simulation cost for the load), against 260 on the whole receiver.
