@@ -337,7 +337,6 @@ def read_array_runs(out_folder):
             print(f".param {key}={{slow ? {value['slow']} : fast ? {value['fast']} : {value['typical']}}}")
     for spread in spreads:
         print(f"phase_timing: note: {spread}", file=sys.stderr)
-    return 0
 
 
 def main(arguments):
@@ -349,7 +348,7 @@ def main(arguments):
         elif len(arguments) == 3 and arguments[0] == "array-deck":
             write_array_decks(Path(arguments[1]), Path(arguments[2]))
         elif len(arguments) == 2 and arguments[0] == "array-read":
-            return read_array_runs(Path(arguments[1]))
+            read_array_runs(Path(arguments[1]))
         else:
             print(__doc__.split("\n\n")[1], file=sys.stderr)
             return 2

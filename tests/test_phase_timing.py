@@ -174,34 +174,31 @@ def test_array_decks_written(tmp_path):
     assert "num_threads=1" in (tmp_path / "out/.spiceinit").read_text()
 
 
+def assert_array_deck_fails(tmp_path, message):
+    done = run_script("array-deck", str(tmp_path / "runs"), str(tmp_path / "out"))
+    assert done.returncode == 1
+    assert message in done.stderr
+    assert not (tmp_path / "out").exists()
+
+
 def test_array_deck_missing_corner_fails(tmp_path):
     write_corner_runs(tmp_path / "runs")
     (tmp_path / "runs/ff_cold/run.sp").unlink()
-    done = run_script("array-deck", str(tmp_path / "runs"), str(tmp_path / "out"))
-    assert done.returncode == 1
-    assert "ff_cold/run.sp is missing" in done.stderr
-    assert not (tmp_path / "out").exists()
+    assert_array_deck_fails(tmp_path, "ff_cold/run.sp is missing")
 
 
 def test_array_deck_rejects_another_corner(tmp_path):
     write_corner_runs(tmp_path / "runs")
-    for name in ("run.sp", "cells.spice", ".spiceinit"):
-        (tmp_path / "runs/ss_hot" / name).unlink()
-    (tmp_path / "runs/ss_hot").rmdir()
-    write_corner_run(tmp_path / "runs/ss_hot", "mos_ss", -40, 1.08)
-    done = run_script("array-deck", str(tmp_path / "runs"), str(tmp_path / "out"))
-    assert done.returncode == 1
-    assert "ss_hot is locked at 1.08 V and 85 C" in done.stderr
-    assert not (tmp_path / "out").exists()
+    (tmp_path / "runs/ss_hot/run.sp").write_text(
+        "* run\n.lib /kit/cornerMOSlv.lib mos_ss\n.temp -40\n.param vdd=1.08\n.include cells.spice\n")
+    assert_array_deck_fails(tmp_path, "ss_hot is locked at 1.08 V and 85 C")
 
 
 def test_array_deck_rejects_other_models(tmp_path):
     write_corner_runs(tmp_path / "runs")
     (tmp_path / "runs/ff_cold/run.sp").write_text(
         "* run\n.lib /kit/cornerMOSlv.lib mos_tt\n.temp -40\n.param vdd=1.32\n.include cells.spice\n")
-    done = run_script("array-deck", str(tmp_path / "runs"), str(tmp_path / "out"))
-    assert done.returncode == 1
-    assert "mos_ff" in done.stderr
+    assert_array_deck_fails(tmp_path, "mos_ff")
 
 
 def test_array_deck_keeps_existing_decks(tmp_path):
