@@ -81,12 +81,69 @@ stays low throughout power-down, so logic clocked by it does not toggle while th
 Trim
 ----
 
-The thresholds are trimmed once, at 27 C and 1.2 V with the input dark, at least 1 us after
-power-down is released. For each channel the trim search finds the code that balances the
-slicer with ``trim_search`` high, then adds 12 codes for the 12 fC threshold. ``ibias_trim``
-scales every threshold by about 5% a step and is the absolute adjustment at test. The trim
-search must be run again after any change of ``ibias_trim``, and ``ibias_trim`` then stays
-fixed, because the offset that each channel's code cancels scales with it too.
+The thresholds are trimmed by the trim logic ``trim_sar``, which runs on ``trim_clk``, reads
+``data[7:0]`` and drives ``dac_code[47:0]`` and ``trim_search``. The trim is run once at 27 C
+and 1.2 V with the input dark. For each channel the logic finds the code that balances the
+slicer with ``trim_search`` high, then adds 12 codes for the 12 fC threshold, saturating at 63.
+``ibias_trim`` scales every threshold by about 5% a step and is the absolute adjustment at
+test. The trim must be run again after any change of ``ibias_trim``, and ``ibias_trim`` then
+stays fixed, because the offset that each channel's code cancels scales with it too.
 
-The trim search logic is not built yet, and every bench applies the nominal code of an ideal
+A search runs while ``start`` is high and ``done`` is low. It waits 128 cycles of
+``trim_clk`` (1.02 us) after reset and after every power-down release before its first trial,
+so that no decision is taken while the bias settles. The six bits are tried from the MSB, and
+each is kept by the majority of 15 decisions, one a frame, with the eight channels searched
+together. A search therefore takes the wait and 91 frames, about 6.9 us. Each channel's code
+changes only at the start of that channel's reset phase. The half-code unit that
+``trim_search`` turns on places the flip point half a code above balance, so the search ends
+on the code nearest balance and the threshold within half a code of 12 fC at 27 C and 1.2 V.
+``out_of_range`` flags a channel whose balance code is 0 or above 51, whose offset the trim
+cannot cancel.
+
+A power-down or a fall of ``start`` during a search restarts it from the MSB after the full
+wait, and the codes are held meanwhile. Once ``done`` is high it stays high until ``rst_n``,
+so later power-downs of a trimmed receiver never start another search. The logic's registers
+are clocked through an sg13g2_lgcp_1 clock gate that is open only during a search, so none of
+them toggles after the trim or in power-down.
+
+.. list-table:: trim_sar ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - ``trim_clk``
+     - in
+     - the receiver's ``trim_clk``
+   * - ``word_clk``
+     - in
+     - the receiver's ``word_clk``, sampled on falling edges of ``trim_clk``
+   * - ``rst_n``
+     - in
+     - asynchronous reset, active low; clears the search, ``done`` and ``out_of_range`` and
+       sets every code to 37
+   * - ``pwrdn``
+     - in
+     - the receiver's ``pwrdn``; clears the search asynchronously, never the codes
+   * - ``start``
+     - in
+     - high to run the search
+   * - ``data[7:0]``
+     - in
+     - the receiver's decisions
+   * - ``dac_code[47:0]``
+     - out
+     - to the receiver's ``dac_code``, six bits a channel, channel k on bits 6k+5 to 6k
+   * - ``trim_search``
+     - out
+     - to the receiver's ``trim_search``; high from reset release with ``start`` high until
+       ``done``
+   * - ``out_of_range[7:0]``
+     - out
+     - bit k set when channel k's balance code is 0 or above 51
+   * - ``done``
+     - out
+     - high from the end of the search until ``rst_n``
+
+The transistor benches do not run the trim logic yet, and apply the nominal code of an ideal
 channel, 37, on every channel.

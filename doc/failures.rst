@@ -218,6 +218,32 @@ Time step on vbn
    A mismatch sample stopped with "timestep too small" on vbn, which carried only one
    preamplifier's gates. Fix: the bench loads vbn with the other seven preamplifiers' tails.
 
+Trim logic
+----------
+
+Wide output vector through d_cosim
+   With its outputs as one 58-bit vector, the d_cosim wrapper of trim_sar ended a noiseless
+   search with codes 37, 37, 12, 63, 63, 22, 22 and 50 against 37, 38, 12, 63, 63, 13, 63 and
+   49, and with done and trim_search high together. The Verilator shim of ngspice 45 tests each
+   output bit with an int mask, so bits 32 to 57 of a 64-bit port read bits 0 to 25. Fix: the
+   outputs are two 29-bit halves. vlnggen keeps the declared order within a width class (up to
+   8, 16, 32 and 64 bits), so in a netlist the halves read as the one vector.
+
+Library name from vlnggen
+   vlnggen names the library after its first argument that ends in .v, and with the .sv sources
+   of trim_sar it wrote a library named .so. Fix: the deck renames it.
+
+Reset at time zero
+   With rst_n low from the start of the Icarus run, no flip-flop saw an edge on its asynchronous
+   clear, and every output stayed unknown. Fix: the logic bench lowers rst_n 1 ns into the run.
+
+A phase slip that the channel model hides
+   With word_clk sampled on the rising edge of trim_clk, every code changed one bit late, at
+   the start of its channel's sampling phase instead of its reset phase, and every case of the
+   logic bench still ended on the right codes, because the channel model takes its code at the
+   DAC step. Fix: the bench also counts code changes away from the edge that starts the
+   channel's reset phase and fails on any.
+
 Whole-receiver benches
 ----------------------
 

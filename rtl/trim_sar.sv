@@ -39,9 +39,9 @@ module trim_sar #(
     logic [VOTE_BITS-1:0] ones [8];
 
     // clock gate
-    // Every register below runs on gated_clk, which stops once done is set and, because
-    // trim_clk stops low, throughout power-down.
-    wire enable = start & ~done;
+    // Every register below runs on gated_clk. It stops in reset and once done is set, and
+    // throughout power-down because trim_clk stops low.
+    wire enable = rst_n & start & ~done;
 
 `ifdef SYNTHESIS
     sg13g2_lgcp_1 gate (.GCLK(gated_clk), .CLK(trim_clk), .GATE(enable));

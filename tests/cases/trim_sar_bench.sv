@@ -76,7 +76,10 @@ module trim_sar_bench;
     reg [5:0] held [8];
     reg held_search [8];
 
-    always @(posedge pwrdn) bits = 0;
+    always @(posedge pwrdn) begin
+        bits = 0;
+        word_clk <= 1'b0;
+    end
     always @(negedge pwrdn) release_ns = $realtime;
 
     always @(posedge trim_clk) bits = bits + 1;
@@ -104,6 +107,7 @@ module trim_sar_bench;
         if (noise > 0)
             charge = charge + $dist_normal(seed, 0, noise);
         decision = charge < balance[strobed];
+        // wrong while the bias settles, from the start and after every release
         if ($realtime < release_ns + garbage_ns)
             decision = ~decision;
         data[strobed] <= #0.2 decision;
@@ -115,6 +119,7 @@ module trim_sar_bench;
     reg [47:0] last_code = {8{6'd37}};
     reg pwrdn_settled = 0;
 
+    // the falling edge that pwrdn itself makes is not counted
     always @(pwrdn) pwrdn_settled <= #0.001 pwrdn;
 
     wire gated_edge = dut.gated_clk;
@@ -142,11 +147,11 @@ module trim_sar_bench;
     integer misplaced = 0;
 
     always @(dac_code) begin
-        for (k = 0; k < 8; k = k + 1) begin
-            if (dac_code[6*k +: 6] == 6'd32 && last_code[6*k +: 6] != 6'd32)
-                $display("msb_trial %0d %0.3f", k, $realtime);
-            if (rst_n && bits > 0 && dac_code[6*k +: 6] != last_code[6*k +: 6]
-                    && (bits - 1) % 8 != (k + 7) % 8)
+        for (int channel = 0; channel < 8; channel++) begin
+            if (dac_code[6*channel +: 6] == 6'd32 && last_code[6*channel +: 6] != 6'd32)
+                $display("msb_trial %0d %0.3f", channel, $realtime);
+            if (rst_n && bits > 0 && dac_code[6*channel +: 6] != last_code[6*channel +: 6]
+                    && (bits - 1) % 8 != (channel + 7) % 8)
                 misplaced = misplaced + 1;
         end
         last_code = dac_code;
