@@ -121,6 +121,13 @@ def test_powerdown_shorter_than_a_clock(program):
     assert result["events"]["done_rise"] - 3003 >= undisturbed["events"]["done_rise"] - 20
 
 
+def test_powerdown_after_done(program):
+    result = simulate(program, pwrdn_ns=7001, pwrdn_ps=500000, linger_ns=2000)
+    assert_trimmed(result)
+    assert result["events"]["done_rise"] < 7001
+    assert all(len(times) == 1 for times in result["trials"].values())
+
+
 def test_cosim_search(tmp_path):
     tool("ngspice")
     tool("verilator")

@@ -29,7 +29,7 @@ module trim_sar_bench;
     integer balance [8];
     integer noise = 0, seed = 1;
     integer start_ns = 20, pwrdn_ns = -1, pwrdn_ps = 0;
-    integer word_delay_ps = 300, garbage_ns = 1000, end_ns = 16000;
+    integer word_delay_ps = 300, garbage_ns = 1000, end_ns = 16000, linger_ns = 400;
     integer k, value;
 
     initial begin
@@ -46,6 +46,7 @@ module trim_sar_bench;
         if ($value$plusargs("word_delay_ps=%d", word_delay_ps)) ;
         if ($value$plusargs("garbage_ns=%d", garbage_ns)) ;
         if ($value$plusargs("end_ns=%d", end_ns)) ;
+        if ($value$plusargs("linger_ns=%d", linger_ns)) ;
     end
 
     // stimulus
@@ -175,7 +176,7 @@ module trim_sar_bench;
         end
     endtask
 
-    always @(posedge done) #400 report;
+    always @(posedge done) #(linger_ns) report;
 
     initial #(end_ns) report;
 
