@@ -66,6 +66,7 @@ def assert_trimmed(result, codes=CODES, out_of_range=OUT_OF_RANGE):
     assert result["misplaced"] == 0
     assert result["edges_asleep"] == 0
     assert result["edges_after_done"] == 0
+    assert sorted(result["trials"]) == list(range(8))
 
 
 def test_half_codes_and_range_ends(program):
