@@ -4,17 +4,9 @@
 * supply and static pins
 vsupply vdd 0 {vdd}
 vlogic_high logic_high 0 {vdd}
-rtrim_search 0 trim_search 1k
 ribias_trim0 0 ibias_trim0 1k
 ribias_trim1 0 ibias_trim1 1k
 ribias_trim2 logic_high ibias_trim2 1k
-* code 37 on every channel (100101)
-rcode0 logic_high code0 1k
-rcode1 0 code1 1k
-rcode2 logic_high code2 1k
-rcode3 0 code3 1k
-rcode4 0 code4 1k
-rcode5 logic_high code5 1k
 
 * photodiode
 cdiode iph 0 1p

@@ -2,6 +2,15 @@
 
 .include $ROOT/benches/array_core.spice
 
+* trim pins: code 37 on every channel (100101)
+rtrim_search 0 trim_search 1k
+rcode0 logic_high code0 1k
+rcode1 0 code1 1k
+rcode2 logic_high code2 1k
+rcode3 0 code3 1k
+rcode4 0 code4 1k
+rcode5 logic_high code5 1k
+
 * channel loads
 xload0 vdd 0 s0 r0 vbn vstep step0 rest0 trim_search code0 code1 code2 code3 code4 code5 channel_load
 xload1 vdd 0 s1 r1 vbn vstep step1 rest1 trim_search code0 code1 code2 code3 code4 code5 channel_load

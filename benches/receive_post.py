@@ -1,10 +1,14 @@
-"""Bit errors, wake time and decision-point signal of the receive bench, from receive.txt in its run folder."""
+"""Bit errors, wake time and decision-point signal of the receive bench, from receive.txt in its run folder.
+
+The run counts only if its trim transient ran at 27.0 C and 1.2 V and the corner's transient held its codes.
+"""
 
 import sys
 
 import numpy as np
 
 import receive_pattern as pattern
+import trim_check
 import vectors
 
 CHANNELS = 8
@@ -61,6 +65,8 @@ def measure(folder):
     frames = pattern.LAST_BIT // CHANNELS + 1
     if run["time"][-1] * 1e9 < capture_ns(frames - 1) + EDGE_WINDOW_NS:
         raise vectors.BenchDataError(f"the run ends at {run['time'][-1] * 1e9:.1f} ns, before the last counted word")
+    trim = trim_check.read_trim(folder)
+    trim_check.check_held(folder, trim["codes"], ["receive"])
     sent = pattern.bits() + [0] * (CHANNELS * frames - pattern.LAST_BIT - 1)
     got = received_bits(run, frames)
     wrong = [n for n, bit in enumerate(got) if bit != sent[n]]
@@ -72,6 +78,7 @@ def measure(folder):
         "errors_28fc": errors[28.0],
         "wake_ns": pattern.bit_start_ns(first_good) - pattern.RELEASE_NS,
         "signal_mv": decision_signal_mv(run, sent),
+        "trim_mean_code": sum(trim["codes"]) / len(trim["codes"]),
     }
 
 

@@ -12,6 +12,7 @@ import sys
 
 import numpy as np
 
+import trim_check
 import vectors
 
 EXTREMES = [(1.08, -40.0), (1.08, 85.0), (1.32, -40.0), (1.32, 85.0)]
@@ -173,8 +174,10 @@ def measure(folder):
         transients[key] = transient
     if missing := [tag(*point) for point in EXTREMES if point not in transients]:
         raise vectors.BenchDataError(f"{folder} holds no transient at {', '.join(missing)}")
+    trim = trim_check.read_trim(folder)
+    trim_check.check_held(folder, trim["codes"], [f"{vdd:g}_{temp:g}" for vdd, temp in EXTREMES])
 
-    figures, errors, widths, misplaced = {}, [], [], []
+    figures, errors, widths, misplaced, thresholds_found = {}, [], [], [], []
     for point in EXTREMES:
         name, transient = tag(*point), transients[point]
         found, taps = thresholds(transient)
@@ -185,9 +188,11 @@ def measure(folder):
         for k, (threshold, width, wrong, distance) in found.items():
             figures[f"threshold_ch{k}_{name}"] = threshold
             errors.append(abs(threshold - CENTRE_FC))
+            thresholds_found.append(threshold)
             widths.append(width)
             misplaced.append(distance)
         figures[f"misplaced_{name}"] = sum(wrong for _, _, wrong, _ in found.values())
+    figures["mean_threshold_fc"] = float(np.mean(thresholds_found))
     figures["resolution_fc"] = max(widths) / 2
     figures["misplaced_fc"] = max(misplaced)
     figures["error_fc"] = max(errors)

@@ -232,3 +232,63 @@ Review of the second review's fixes
        Without clamps the case does not arise today, because iph leaves power-down at vdd and a
        sampling switch holds it from the first clock edge
      - none yet for the counter; row powerdown_light_oxide covers power-down only
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read against the specification and the plan, with short simulations
+of the trim DAC, a d_cosim model across ngspice's reset, and the bias on slow supply ramps.
+Findings 37 and 38 changed the plan to follow what was built and measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - 34
+     - the half-code unit on the reference side moves the flip point the same way as a higher
+       code, so the search returns round(c0) - 1 and every trimmed threshold lands 0.5 to
+       1.5 fC low (c0 = 25.45 ends at code 36 and 10.49 fC)
+     - serious
+     - the half-code unit stands on the signal side, so the search returns the code nearest
+       balance
+     - row dac_half_code (trim_search shift of -0.5 code within 0.05) at every corner; the
+       trim cases c0 = 25.45 to 37 and c0 = 25.98 to 38 in tests/test_trim_sar.py;
+       threshold_error
+   * - 35
+     - a d_cosim model restarts from its reset at every ngspice reset, so a corner's transient
+       would start from the reset codes or trim again at the corner's temperature
+     - serious
+     - the trim has its own transient at 27 C and 1.2 V; its 48 codes are read at its end and
+       drive the code pins from sources set with alterparam in every later transient of the
+       same die
+     - the receive and threshold post-processing (benches/trim_check.py) fail unless the trim
+       ran at 27.0 C and 1.2 V, finished, and every later transient held its codes; the codes
+       are printed beside the figures
+   * - 36
+     - an m= group of DAC units takes one mismatch draw, so the 12-code step read a sigma of
+       0.235 fC against 0.053 fC with separate units
+     - minor (pessimistic)
+     - every trim DAC unit is its own instance
+     - row dac_step12_sigma (trim DAC mismatch bench, 30 seeds)
+   * - 37
+     - the release hold and NMOS clamps of findings 28 and 33 are worse than the built
+       power-down: at ff_cold an open switch's gate sits 1.32 V above a clamped iph, and the
+       hold cost 830 ns of wake
+     - serious (plan)
+     - the plan follows the built power-down, with every switch closed, iph, the dummy node and
+       the array at vdd, and no release hold or clamps; findings 28 and 33 are superseded. The
+       whole run of fb8717e measured the wake at 20, 68, 100 and 60 ns at tt, ss_hot, ss_cold
+       and ff_cold (schematic)
+     - row powerdown_light_oxide (pdlight bench) and wake_time at every corner
+   * - 38
+     - four receive runs and four threshold samples need about 290 CPU minutes, more than a
+       200-minute budget
+     - serious (plan)
+     - the budget is set in wall time on the 8-core machines: the whole run under 90 minutes,
+       no single run over 60 CPU minutes
+     - the README's record of the whole run's wall and CPU time

@@ -231,7 +231,14 @@ Wide output vector through d_cosim
 
 Library name from vlnggen
    vlnggen names the library after its first argument that ends in .v, and with the .sv sources
-   of trim_sar it wrote a library named .so. Fix: the deck renames it.
+   of trim_sar it wrote a library named .so. Fix: the wrapper is a .v file and comes first.
+
+Two Verilator models in one deck
+   The threshold bench with the bisection controller and the trim logic as two d_cosim models
+   crashed ngspice with a segmentation fault at the start of its first transient, and so did a
+   small deck with the two models alone. Every library that vlnggen builds holds the same class
+   names (Vlng), so the second one loaded runs the first one's code. Fix: the threshold bench
+   builds both as one model (benches/threshold_cosim.v).
 
 Reset at time zero
    With rst_n low from the start of the Icarus run, no flip-flop saw an edge on its asynchronous

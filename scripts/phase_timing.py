@@ -49,7 +49,7 @@ GROUPS = [("select", SELECTS), ("ring", RING), ("word", ["word_clk"]), ("strobe"
 
 TYPICAL = {"mos_tt_mismatch": "mos_tt", "res_typ_mismatch": "res_typ", "cap_typ_mismatch": "cap_typ", "hbt_typ_mismatch": "hbt_typ"}
 ROOT = Path(__file__).resolve().parents[1]
-NETLISTS = ["spice/channel.spice", "spice/fiemux.spice", "benches/receiver_fixture.spice"]
+NETLISTS = ["spice/channel.spice", "spice/fiemux.spice", "benches/receiver_fixture.spice", "benches/nominal_codes.spice"]
 
 # awake from the start with an empty ring and the array at vreset, as in the threshold bench
 START = """rpwrdn 0 pwrdn 1k

@@ -1,5 +1,4 @@
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -12,11 +11,13 @@ import receive_pattern as pattern  # noqa: E402
 
 
 def committed_points():
-    """(ns, A) corners of the PWL source in the committed light file."""
+    """(ns, A) corners of the light in the committed file: the shape's volts are microamperes."""
     text = pattern.LIGHT_FILE.read_text()
-    words = re.findall(r"([-\d.e+]+)([nu])", text.split("pwl(", 1)[1])
-    values = [float(number) * {"n": 1.0, "u": 1e-6}[unit] for number, unit in words]
-    return np.array(values).reshape(-1, 2)
+    assert "glight iph 0 light_shape 0 {light_gain}" in text
+    words = text.split("pwl(", 1)[1].replace("+", " ").replace(")", " ").split()
+    times = [float(word.removesuffix("n")) for word in words[0::2]]
+    currents = [float(word) * 1e-6 for word in words[1::2]]
+    return np.column_stack([times, currents])
 
 
 def charge_fc(points, start_ns, end_ns):

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import receive_pattern as pattern  # noqa: E402
 import receive_post as post  # noqa: E402
+import trim_files  # noqa: E402
 
 VDD = 1.2
 FRAMES = pattern.LAST_BIT // 8 + 1
@@ -42,6 +43,8 @@ def write_run(folder, received=None, skipped_frames=(), end_ns=3232.0, signal=No
     names = ["time", "vdd", *post.DATA, "word_clk", *post.OUTPUTS]
     table = np.column_stack([time * 1e-9] + [columns[name] for name in names[1:]])
     np.savetxt(folder / "receive.txt", table, fmt="%.9e", header=" ".join(names), comments="")
+    trim_files.write_trim(folder)
+    trim_files.write_held(folder, ["receive"])
     return folder
 
 
@@ -126,6 +129,23 @@ def test_bad_input_fails(tmp_path, content, message):
     assert done.returncode != 0
     assert message in done.stderr
     assert "bit_errors" not in done.stdout
+
+
+def test_trim_away_from_27c_fails(tmp_path):
+    folder = write_run(tmp_path)
+    trim_files.write_trim(folder, temp=-40.0)
+    done = run_script(folder)
+    assert done.returncode != 0
+    assert "-40 C" in done.stderr
+
+
+def test_code_that_moved_in_the_run_fails(tmp_path):
+    folder = write_run(tmp_path)
+    (folder / "held.txt").unlink()
+    trim_files.write_held(folder, ["receive"], moved=("receive", "dac_code5", 0.0, 1.2))
+    done = run_script(folder)
+    assert done.returncode != 0
+    assert "dac_code5 moved" in done.stderr
 
 
 def test_short_run_fails(tmp_path):

@@ -10,10 +10,12 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import threshold_post as post  # noqa: E402
+import trim_files  # noqa: E402
 import vectors  # noqa: E402
 
 KERNEL = {-1: 0.012, 0: 0.75, 1: 0.19, 2: 0.048}
 THRESHOLDS = [11.2, 12.9, 10.6, 12.0, 13.1, 11.7, 12.4, 10.9]
+CODES = (37, 36, 38, 40, 33, 37, 35, 39)
 
 
 def schedule(thresholds, phase_zero, decide):
@@ -74,6 +76,9 @@ def write_run(folder, shifts=None, thresholds=THRESHOLDS, **options):
     for point in post.EXTREMES:
         shifted = [threshold + (shifts or {}).get(point, 0.0) for threshold in thresholds]
         write_transient(folder / f"threshold_{point[0]}_{point[1]:g}.txt", *point, thresholds=shifted, **options)
+    trim_files.write_trim(folder, CODES)
+    for vdd, temp in post.EXTREMES:
+        trim_files.write_held(folder, [f"{vdd:g}_{temp:g}"], CODES, supply=vdd)
     return folder
 
 
@@ -93,6 +98,25 @@ def test_thresholds_known(clean):
 def test_kernel_known(clean):
     for j, tap in KERNEL.items():
         assert clean[f"h{'m' if j < 0 else ''}{abs(j)}_1v32_85c"] == pytest.approx(tap, abs=1e-4)
+
+
+def test_mean_threshold(clean):
+    assert clean["mean_threshold_fc"] == pytest.approx(np.mean(THRESHOLDS), abs=post.RESOLUTION_FC)
+
+
+def test_trim_at_the_corner_fails(tmp_path):
+    trim_files.write_trim(write_run(tmp_path), CODES, temp=85.0, vdd=1.08)
+    with pytest.raises(vectors.BenchDataError, match="85 C"):
+        post.measure(tmp_path)
+
+
+def test_codes_lost_in_one_extreme_fail(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "held.txt").unlink()
+    trim_files.write_held(tmp_path, ["1.08_-40", "1.08_85", "1.32_-40"], CODES)
+    trim_files.write_held(tmp_path, ["1.32_85"], CODES, moved=("1.32_85", "dac_code47", 0.0, 0.0))
+    with pytest.raises(vectors.BenchDataError, match="dac_code47 moved .* 1.32_85"):
+        post.measure(tmp_path)
 
 
 def test_extremes_printed(clean):
@@ -216,7 +240,7 @@ def spice_nodes(text):
 
 def test_digital_nodes_stay_apart_from_the_fixture():
     # an XSPICE node that shares its name with an analog net ties the two together
-    deck = (ROOT / "benches/threshold.sp").read_text()
+    deck = (ROOT / "benches/threshold.sp").read_text().split("\n.control\n")[0]
     digital = set()
     for vectors_text in re.findall(r"(?m)^a\w+ (.*)$", deck):
         digital.update(re.findall(r"\w+", vectors_text.rsplit(" ", 1)[0]))

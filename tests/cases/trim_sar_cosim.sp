@@ -84,8 +84,7 @@ aread7 [decide7 strobe7] [decide7_d strobe7_d] sense_bridge
 alatch7 decide7_d strobe7_d null null data7 null latch
 
 .control
-* vlnggen names the library after its first source that ends in .v, and with none it writes .so
-shell 'ngspice vlnggen $ROOT/benches/trim_sar_cosim.sv $ROOT/rtl/trim_sar.sv > vlnggen.log 2>&1 && mv .so trim_sar_cosim.so'
+shell 'ngspice vlnggen $ROOT/benches/trim_sar_cosim.v $ROOT/rtl/trim_sar.sv > vlnggen.log 2>&1'
 set xtrtol=7
 tran 1n 800n
 let code0 = floor((32*v(code0_5) + 16*v(code0_4) + 8*v(code0_3) + 4*v(code0_2) + 2*v(code0_1) + 1*v(code0_0))[length(time) - 1] + 0.5)
