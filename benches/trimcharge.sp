@@ -16,7 +16,7 @@ vref ref 0 0.7
 fsig 0 charge vsig 1
 fref charge 0 vref 1
 cintegrator charge 0 1p
-rintegrator charge 0 1e15
+rintegrator charge 0 1g
 
 * one slot of 20 ns a trial: the code changes at its start, the dac steps down at 14.2 ns and
 * returns at 18.6 ns, with rest and step never on together
