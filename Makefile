@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-CROSSED_BENCHES := bias preamp slicer trimdac sampler vstep pdlight noise
+CROSSED_BENCHES := bias preamp slicer trimdac trimcharge sampler vstep pdlight noise
 CROSSED_CORNERS := ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs
 
 .PHONY: help setup test pytest signoff receive crossed plot tables netlist

@@ -41,16 +41,20 @@ sampler_residue (%)             0.1             **0.101**     **0.192**   **0.19
 dac_step_sign                   1 min           1             1           1           1
 dac_settling (ns)               1               0.466         0.390       0.527       0.350
 dac_diode_charge (fC)           0.05            **0.108**     **0.106**   **0.098**   **0.115**
+dac_search_shift (codes)        -0.55 to -0.45  -0.500        -0.500      -0.500      -0.500
+DAC 12-code step (fC)                           13.09         10.90       10.90       13.09
 powerdown_light_oxide (V)       1.32            1.320         1.080       1.080       1.320
 slicer_resolution (ns)          2               0.934         1.277       1.679       0.735
 noise (fC rms)                  0.8             0.352         0.429       0.453       0.337
 ==============================  ==============  ============  ==========  ==========  ===========
 
-Figures in bold miss their limit. Rows that the specification states at tt alone (bias_supply,
-bias_powerdown, vstep_loaded) are shown for reference. The sampler, trimdac and pdlight benches
-run on the array fixture, which picks its switch timing from the supply alone, so at ff_hot_low
-they use the timing of the ss process at 1.08 V. The noise bench, with its own array transient,
-read a kept share of 0.759 there.
+Figures in bold miss their limit. The dac_search_shift row and the DAC step from code 25 to 37
+come from the trimcharge bench, which was added later and run at the crossings on commit 8c98982
+(schematic, vstep ideal at 0.2306 V, so the step follows the cap_cmim corner alone). Rows that
+the specification states at tt alone (bias_supply, bias_powerdown, vstep_loaded) are shown for
+reference. The sampler, trimdac and pdlight benches run on the array fixture, which picks its
+switch timing from the supply alone, so at ff_hot_low they use the timing of the ss process at
+1.08 V. The noise bench, with its own array transient, read a kept share of 0.759 there.
 
 Two rows that hold at the locked corners miss at a crossing, and both stand in signoff/pending:
 

@@ -33,8 +33,10 @@ First review
    * - 3
      - the trim search truncates: balance at 25.98 gives code 37 and 11.02 fC
      - serious
-     - half-code unit on trim_search in every trim DAC
-     - none yet: the trim search is not built
+     - half-code unit on trim_search in every trim DAC, on the signal side, so that the search
+       returns the code nearest balance
+     - row dac_search_shift (trimcharge bench, -0.5 codes) at every corner; the trim search
+       itself is not built
    * - 4
      - vstep through rppd alone drifts 3.1% over temperature
      - serious

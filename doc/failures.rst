@@ -117,6 +117,34 @@ DAC settling at ff_cold, open
    is still moving 3 ns after the step. The path is most likely the gate-drain capacitance of
    the input pair. No fix has been tried.
 
+Half-code unit on the reference side
+   With the half-code unit on the reference side, trim_search high raised the threshold by half
+   a code, the same way as a higher code, so the search flipped half a code below balance and
+   returned one code below the code nearest balance. The trimcharge bench read +0.500 codes at
+   tt on that DAC (schematic, commit 7bce912 with the bench added). Fix: the half-code unit
+   stands on the signal side and the reference side takes its dummy, so both sides keep 76
+   units. The bench reads -0.500 codes at every locked and crossed corner (schematic, commit
+   8c98982), and the old connection is kept as a planted fault.
+
+Units grouped with m
+   Each binary group and the fixed units were one cap_cmim instance with m set to the group's
+   size, and copies made with m share one mismatch draw. Over 30 mismatch samples at tt the
+   charge step from code 25 to code 37 then had a sigma of 0.262 fC, against the 0.15 fC that
+   the threshold budget gives DAC mismatch (trimcharge bench, schematic, commit 7bce912 with the
+   bench added). Fix: every unit is its own instance (152 cap_cmim in each DAC), which gives
+   0.045 fC at tt (commit 8c98982). The array fixture's trimdac bench took 46 CPU seconds at tt
+   against 40 s before, because each cap_cmim adds an internal node.
+
+Slow parking of the top group
+   The first trimcharge bench stepped the DAC 4 ns after each code change and read a 12-code
+   step of 27.9 fC at ss_cold and 20.7 fC at ss_hot, against 12.0 fC at tt. When d5 rises, the
+   32 signal units are parked at vdd through a 0.5 um PMOS whose gate sits at vstep, and at
+   ss_cold the plates took about 6 ns to come within 2 mV of vdd, so the step was read while
+   they still moved. Fix: the bench steps 14 ns after the code change and reads 13.09 fC at both
+   ss corners, twelve times the code step there. In the receiver a code changes only in its
+   channel's 8 ns reset phase, and a plate still moving when the reset switch opens adds charge
+   to the next sample, so the change must come early in that phase.
+
 Bias
 ----
 

@@ -20,13 +20,16 @@ analog block works at one eighth of the bit rate.
 
 ## Results
 
-Every figure below comes from one whole `signoff run` of commit fb8717e (schematic simulation,
-netlists with estimated wire loads), made with `.ci/run` in a fresh clone with an empty HOME on the
-8-core design machine. The commits after it change documents only. Nothing is extracted yet, and
-the Python model is not built. The trim logic is not built either, so every bench applies the code
-that an ideal channel trims to (37) on every channel, and the receive bench does not trim. The
-verdict was SIGNOFF OPEN: 23 of 36 items passed, and every row that failed stands in
-signoff/pending.
+Every figure below but those marked (e) comes from one whole `signoff run` of commit fb8717e
+(schematic simulation, netlists with estimated wire loads), made with `.ci/run` in a fresh clone
+with an empty HOME on the 8-core design machine. The commits after it change documents and tests,
+add the trimcharge bench, and change the trim DAC, whose half-code unit moved to the signal side
+and whose units became separate instances. After that change `signoff sim` at tt (commit 6224df0,
+schematic) read a DAC settling of 0.4126 ns and a diode charge of 0.1071 fC (trimdac bench), and a
+kept share of 0.7733 and a residue of 0.0333% (sampler bench). Nothing is extracted yet, and the
+Python model is not built. The trim logic is not built either, so every bench applies the code that
+an ideal channel trims to (37) on every channel, and the receive bench does not trim. The verdict
+was SIGNOFF OPEN: 23 of 36 items passed, and every row that failed stands in signoff/pending.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
@@ -52,6 +55,8 @@ signoff/pending.
 | dac_step_sign | 1 min | 1 (c) | 1 (c) | 1 (c) | 1 (c) | trimdac |
 | dac_settling (ns) | 1 | 0.415 (c) | 0.641 (c) | 0.626 (c) | 0.282 (c) | trimdac |
 | dac_diode_charge (fC) | 0.05 | 0.107 (c, unmet) | 0.104 (c, unmet) | 0.103 (c, unmet) | 0.110 (c, unmet) | trimdac |
+| dac_search_shift (codes) | -0.55 to -0.45 | -0.500 (e) | -0.500 (e) | -0.500 (e) | -0.500 (e) | trimcharge |
+| dac_step_mismatch (fC rms, 30 samples) | 0.15 at tt | 0.045 (e) | 0.049 (e) | 0.049 (e) | 0.041 (e) | trimcharge |
 | powerdown_light_oxide (V) | 1.32 | 1.200 (c) | 1.080 (c) | 1.080 (c) | 1.320 (c) | pdlight |
 | slicer_resolution (ns) | 2 | 1.080 | 1.676 | 1.514 | 0.738 | slicer |
 | slicer_offset (mV rms, 30 samples) | 3 at tt | 2.25 | | | | slicer |
@@ -70,6 +75,10 @@ failures).
 (5.19 fC in sample 2, 5.74 fC in sample 3). On the whole receiver the whole run of 9789a16 read
 4.65 to 5.86 fC. A mismatch sample on the fixture is a different die from the same sample on the
 receiver, because the draws follow the netlist's order.
+(e) Not from the whole run: `signoff sim` of the trimcharge bench at each corner on commit
+8c98982 (schematic), one trim DAC with both inputs held at 0.7 V and vstep ideal at 0.2306 V.
+The shift is the change of the balance point while trim_search is high, in steps of d0, and the
+sigma is that of the charge step from code 25 to code 37.
 
 The noise bench's contributions, from runs of its own at each corner with the preamplifier
 before its neutralisation (0.399 fC at tt then, against 0.394 fC in the whole run):
@@ -104,7 +113,7 @@ which is the receiver of this commit).
 | sampler | spice/sampler.spice | signal and reference 4 pF cap_cmim of eight channels with PMOS sampling and reset switches, and a 1 pF dummy diode |
 | preamp | spice/preamp.spice | two rsil-loaded NMOS pairs, gain about 10, the first pair neutralised by cross-coupled cap_cmim |
 | slicer | spice/slicer.spice | StrongARM with a NAND set-reset latch |
-| trimdac | spice/trimdac.spice | 6-bit complementary capacitive DAC with twelve fixed units and a half-code unit |
+| trimdac | spice/trimdac.spice | 6-bit complementary capacitive DAC with twelve fixed units and a half-code unit on the signal side, every unit its own instance |
 | phases | spice/phases.spice | sg13g2_stdcell clock gate, one-hot ring, switch drives, DAC steps and strobes |
 | channel, fiemux | spice/channel.spice, spice/fiemux.spice | the levels above, with estimated wire loads |
 
@@ -148,6 +157,9 @@ a machine. The receive and threshold benches are 84% of it.
 | vstep | 4 corners | 2.0 to 2.4 | 20 |
 | trimdac, on the array fixture | 4 corners | 1.2 to 1.4 | 5 |
 | bias, preamp, pdlight | 4 corners | 0.1 to 0.4 | 5, 5, 2 |
+
+The trimcharge bench, one trim DAC over 80 ns, is not in that run yet. It took 1.4 to 1.7 CPU
+seconds a run at the four corners in `signoff sim` on commit 8c98982, and has `minutes = 2`.
 
 These are wall times from the run folders, with each of eight runs on one of the eight cores, so
 they are close to CPU time. The receive bench is the same as in the run of 8985469, where it took
@@ -193,6 +205,7 @@ Each block bench's step cap was checked against a cap four times smaller at tt.
 |---|---|---|---|---|
 | sampler (two settling frames) | 0.5 ns | kept share, residue | 0.7730, 0.1896% | 0.7728, 0.1934% |
 | trimdac | 0.1 ns | settling, diode charge | 0.340 ns, 0.1070 fC | 0.349 ns, 0.1074 fC |
+| trimcharge | 0.02 ns | trim_search shift, 12-code step | -0.500001, 11.9969 fC | -0.499999, 11.9969 fC |
 | pdlight | 0.5 ns | oxide | 1.200 V | 1.200 V |
 | noise | 0.5 ns | kept share, input-referred noise | 0.77370, 0.39857 fC | 0.77338, 0.39864 fC |
 
