@@ -258,7 +258,7 @@ Findings 37 and 38 changed the plan to follow what was built and measured.
      - serious
      - the half-code unit stands on the signal side, so the search returns the code nearest
        balance
-     - row dac_half_code (trim_search shift of -0.5 code within 0.05) at every corner; the
+     - row dac_search_shift (trim_search shift of -0.5 code within 0.05) at every corner; the
        trim cases c0 = 25.45 to 37 and c0 = 25.98 to 38 in tests/test_trim_sar.py;
        threshold_error
    * - 35
@@ -276,7 +276,7 @@ Findings 37 and 38 changed the plan to follow what was built and measured.
        0.235 fC against 0.053 fC with separate units
      - minor (pessimistic)
      - every trim DAC unit is its own instance
-     - row dac_step12_sigma (trim DAC mismatch bench, 30 seeds)
+     - row dac_step_mismatch (sigma of the 12-code step over 30 seeds, trimcharge bench)
    * - 37
      - the release hold and NMOS clamps of findings 28 and 33 are worse than the built
        power-down: at ff_cold an open switch's gate sits 1.32 V above a clamped iph, and the

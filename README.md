@@ -15,7 +15,7 @@ analog block works at one eighth of the bit rate.
  iph -+-- sampler (8 x 2 x 4 pF, pseudo-differential) --> preamp x8 --> slicer x8 --> data[7:0]
  1 pF |     ^ switch drives               ^ trimdac x8 (dac_code, trim_search)   ^ strobes
  clk ---> phases: clock gate, one-hot ring, drives, DAC steps --> word_clk, trim_clk
- pwrdn -> bias, phases
+ pwrdn -> bias, phases            trim_sar (SystemVerilog, on trim_clk) reads data, drives dac_code
 ```
 
 ## Results
@@ -116,6 +116,7 @@ which is the receiver of this commit).
 | trimdac | spice/trimdac.spice | 6-bit complementary capacitive DAC with twelve fixed units and a half-code unit on the signal side, every unit its own instance |
 | phases | spice/phases.spice | sg13g2_stdcell clock gate, one-hot ring, switch drives, DAC steps and strobes |
 | channel, fiemux | spice/channel.spice, spice/fiemux.spice | the levels above, with estimated wire loads |
+| trim_sar | rtl/trim_sar.sv | successive-approximation trim of the eight channels' codes, on trim_clk behind its own clock gate |
 
 Device sizes come from the gm/ID tables in gmid/tables, which `make tables` rebuilds from the
 kit's models (gmid/sweep.sp and gmid/make_tables.py). The datasheet is doc/datasheet.rst, the
