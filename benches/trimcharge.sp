@@ -1,8 +1,8 @@
 trim dac charge at chosen codes, with and without trim_search
 
 * supply, temperature and vstep
-* vstep is ideal at its design value under load, so only the dac's own units and switches
-* set the charge.
+* vstep is ideal at 0.2306 V, which gives 0.5 fC a 2.17 fF unit, so only the dac's own units and
+* switches set the charge.
 vsup vdd 0 {vdd}
 btemp tsense 0 v = temper
 vstep_src vstep 0 0.2306

@@ -45,7 +45,7 @@ First review
    * - 5
      - the DAC's load pulls vstep down 4.7%
      - serious
-     - vstep set at 0.2306 V under the load of eight DACs at 125 MHz
+     - vstep set at 0.238 V under the load of eight DACs at 125 MHz
      - row vstep_loaded (vstep bench)
    * - 6
      - preamplifier pair out of saturation at 1.08 V and 85 C

@@ -109,6 +109,19 @@ Step of a code
    unit, 1.08 fC a code, so the twelve added codes would put the threshold at 13 fC. Fix:
    the vstep leg carries 92 uA instead of 100 uA, for 0.2306 V under load and 0.5 fC a unit.
 
+Trimmed thresholds low
+   With the trim in the loop, the threshold bench's two mismatch samples at tt read mean
+   thresholds of 11.19 and 11.81 fC of sampled charge over their eight channels and four
+   extremes, and sample 1 reached 1.45 fC from 12 fC (schematic, signoff sim of commit
+   5fdfb31). Their vstep read 0.2343 and 0.2504 V at the operating point against 0.2454 V
+   without mismatch, and the means follow vstep, so a die without mismatch would centre near
+   11.6 fC. Twelve codes thus give about 3% less than 12 fC of the bench's sampled charge, on
+   top of a die-to-die spread of vstep of about 4%, which a hand estimate from the device areas
+   (not simulated) puts mostly on the 1:9 mirror of the reference's small unit device into the
+   vstep leg at gm/ID 24. Fix: the vstep resistors
+   are 3.5% longer, which gives 0.2377 V under load at tt (vstep bench, schematic), so that a
+   die without mismatch centres on 12 fC. The spread itself is left to ibias_trim at test.
+
 DAC settling at ff_cold, open
    The trimdac bench reads 1.287 ns at ff_cold against 1 ns (1.278 ns on the whole receiver).
    The bus, the unit plates and each hold node settle within 0.4 ns of the step's edge. The

@@ -60,12 +60,12 @@ xpbc vbn vpc bb vdd sg13_lv_pmos w=30u l=0.5u ng=3
 xnb vbn vbn vss vss sg13_lv_nmos w=5u l=1u ng=1
 xnbd vbn pwrdn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* vstep, 92 uA: 0.231 V under load, so one 2.17 fF unit steps 0.5 fC
+* vstep, 92 uA: 0.238 V under load, where the trimmed thresholds centre on 12 fC
 xps sb vp vdd vdd sg13_lv_pmos w=275u l=0.25u ng=28
 xpsc vstep vpc sb vdd sg13_lv_pmos w=275u l=0.5u ng=28
 * rhigh is 12% of the string, set by the vstep testbench over temperature
-xrstep1 vstep sm vss rppd w=2u l=17.95u
-xrstep2 sm vss vss rhigh w=5u l=1.05u
+xrstep1 vstep sm vss rppd w=2u l=18.58u
+xrstep2 sm vss vss rhigh w=5u l=1.087u
 * 12.3 pF, 11 pF at the low capacitor corner
 xcstep1 vstep vss cap_cmim w=64u l=64u
 xcstep2 vstep vss cap_cmim w=64u l=64u
