@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSED_BENCHES := bias preamp slicer trimdac sampler vstep pdlight noise
 CROSSED_CORNERS := ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs
 
-.PHONY: help setup test pytest signoff receive crossed plot tables netlist
+.PHONY: help setup test pytest layout signoff receive crossed plot tables netlist
 
 help: ## list the targets
 	@grep -E '^[a-z]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
@@ -19,10 +19,15 @@ setup: ## install the packages that the project uses
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "setup: PDK_ROOT does not hold ihp-sg13g2" >&2; exit 1; }
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-test: pytest signoff ## the check of every landing: pytest, then signoff run on each configuration
+test: pytest layout signoff ## the check of every landing: pytest, the layout, then signoff run on each configuration
 
 pytest: ## the project's own tests
 	$(PYTHON) -m pytest -q tests
+
+layout: ## build/layout/sampler.gds from layout/sampler.py, and its picture doc/sampler.png
+	$(PYTHON) layout/sampler.py build/layout/sampler.gds
+	klayout -zz -rd gds=build/layout/sampler.gds -rd png=doc/sampler.png \
+		-rd lyp=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -r layout/png.py
 
 signoff: ## signoff run, whole, on each configuration in signoff/
 	@echo "open items (signoff/pending):"

@@ -59,16 +59,7 @@ xrest6 rest6 step6 vdd 0 sg13g2_inv_2
 xstep7 step7 strobe0 p7 strobe1 vdd 0 sg13g2_nor3_1
 xrest7 rest7 step7 vdd 0 sg13g2_inv_2
 
-* wire loads of the receiver
-xwire_iph iph 0 cparasitic c=20f
-xwire_sw0 sw_b0 0 cparasitic c=40f
-xwire_sw1 sw_b1 0 cparasitic c=40f
-xwire_sw2 sw_b2 0 cparasitic c=40f
-xwire_sw3 sw_b3 0 cparasitic c=40f
-xwire_sw4 sw_b4 0 cparasitic c=40f
-xwire_sw5 sw_b5 0 cparasitic c=40f
-xwire_sw6 sw_b6 0 cparasitic c=40f
-xwire_sw7 sw_b7 0 cparasitic c=40f
+* wire loads of the receiver outside the drawn sampler
 xwire_vbn vbn 0 cparasitic c=50f
 xwire_vstep vstep 0 cparasitic c=50f
 xwire_vreset vreset 0 cparasitic c=50f

@@ -13,18 +13,7 @@ xch5 vdd vss s5 r5 vbn vstep step5 rest5 strobe5 trim_search dac_code30 dac_code
 xch6 vdd vss s6 r6 vbn vstep step6 rest6 strobe6 trim_search dac_code36 dac_code37 dac_code38 dac_code39 dac_code40 dac_code41 data6 channel
 xch7 vdd vss s7 r7 vbn vstep step7 rest7 strobe7 trim_search dac_code42 dac_code43 dac_code44 dac_code45 dac_code46 dac_code47 data7 channel
 
-* estimated wire loads
-* photodiode node: about 300 um of Metal2 along the switch row
-xwire_iph iph vss cparasitic c=20f
-* switch gate lines, each across the array to two channels, about 400 um
-xwire_sw0 sw_b0 vss cparasitic c=40f
-xwire_sw1 sw_b1 vss cparasitic c=40f
-xwire_sw2 sw_b2 vss cparasitic c=40f
-xwire_sw3 sw_b3 vss cparasitic c=40f
-xwire_sw4 sw_b4 vss cparasitic c=40f
-xwire_sw5 sw_b5 vss cparasitic c=40f
-xwire_sw6 sw_b6 vss cparasitic c=40f
-xwire_sw7 sw_b7 vss cparasitic c=40f
+* estimated wire loads, outside the drawn sampler
 * bias lines running past all eight channels
 xwire_vbn vbn vss cparasitic c=50f
 xwire_vstep vstep vss cparasitic c=50f
