@@ -174,17 +174,16 @@ def stripe_x(origin, stripe):
 # pairs mirrored through the centre unit, which is the diode dummy.
 def unit_nets():
     nets = {}
-    for j in range(6):
-        mirror = 12 - j
-        for row, net in ((0, f"s{j}"), (1, f"r{j}"), (2, f"s{j}"), (3, f"r{j}")):
-            nets[(row, j)] = net
-        for row, net in ((1, f"r{j}"), (2, f"s{j}"), (3, f"r{j}"), (4, f"s{j}")):
-            nets[(row, mirror)] = net
-    # left over pairs and the centre column carry channels 6 and 7
+    # the pairs left over in the top and bottom rows, with the centre column, carry channels
+    # 6 and 7; a column starts with the other side so that the sides still alternate
     spare = {0: "s7", 1: "r7", 2: "s7", 3: "r7", 4: "s6", 5: "r6"}
-    for j, net in spare.items():
-        nets[(4, j)] = net
-        nets[(0, 12 - j)] = net
+    for j in range(6):
+        first, second = (f"s{j}", f"r{j}") if spare[j][0] == "s" else (f"r{j}", f"s{j}")
+        for row in range(4):
+            nets[(row, j)] = first if row % 2 == 0 else second
+            nets[(4 - row, 12 - j)] = nets[(row, j)]
+        nets[(4, j)] = spare[j]
+        nets[(0, 12 - j)] = spare[j]
     for row, net in ((0, "s6"), (1, "r6"), (2, "dref"), (3, "r6"), (4, "s6")):
         nets[(row, 6)] = net
     return nets

@@ -1,0 +1,55 @@
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+gdstk = pytest.importorskip("gdstk")
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+import sampler  # noqa: E402
+
+
+def test_every_hold_capacitor_is_centred_on_the_diode_dummy():
+    nets = sampler.unit_nets()
+    assert len(nets) == 65
+    assert nets[(2, 6)] == "dref"
+    sampler.check_centroids(nets)
+
+
+def test_signal_and_reference_alternate_in_each_column():
+    nets = sampler.unit_nets()
+    for column in range(13):
+        sides = [nets[(row, column)][0] for row in range(5)]
+        assert all(a != b for a, b in zip(sides, sides[1:]) if "d" not in (a, b)), column
+
+
+def test_moved_unit_is_refused():
+    nets = sampler.unit_nets()
+    nets[(0, 0)], nets[(1, 0)] = nets[(1, 0)], nets[(0, 0)]
+    nets[(4, 12)] = nets[(0, 0)]
+    with pytest.raises(SystemExit, match="units|centroid"):
+        sampler.check_centroids(nets)
+
+
+def test_switch_gates_follow_the_schematic():
+    gates = {}
+    for origin, source, drain, gate in sampler.switches():
+        gates.setdefault(gate, []).append((source, drain))
+    # sw_b2 samples channel 2 and resets channel 3
+    assert sorted(gates["sw_b2"]) == [("r2", "dref"), ("r3", "vreset"), ("s2", "iph"), ("s3", "vreset")]
+    assert sorted(gates["sw_b7"]) == [("r0", "vreset"), ("r7", "dref"), ("s0", "vreset"), ("s7", "iph")]
+
+
+def test_every_port_and_dref_is_labelled_in_the_top_cell():
+    top = sampler.build()["sampler"]
+    texts = {label.text for label in top.labels}
+    assert set(sampler.PORTS) | {"dref"} <= texts
+
+
+def test_wrong_arguments_fail():
+    result = subprocess.run([sys.executable, str(ROOT / "layout/sampler.py"), "out.txt"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "usage" in result.stderr
