@@ -77,8 +77,10 @@ GATE_STRAP = (-0.60, -0.30)
 NTAP_Y = -1.95
 PTAP_Y = -12.0
 
-# channel above the switch row, bottom to top
-CHANNEL_A = ["iph", None, "dref"] + [f"{side}{k}" for k in range(8) for side in "sr"]
+# channel above the switch row, bottom to top: neighbouring tracks of two channels carry the
+# same side, so their coupling is common mode
+CHANNEL_A = ["iph", None, "dref"] + [f"{side}{k}" for k in range(8)
+                                     for side in ("rs" if k % 2 == 0 else "sr")]
 CHANNEL_A_Y = 12.0
 # channel below the switch row, top to bottom
 CHANNEL_B = [f"sw_b{k}" for k in range(8)]
@@ -170,20 +172,23 @@ def stripe_x(origin, stripe):
 
 # placement of the hold units
 #
-# Inner units are (row, column) with row 0..4 and column 0..12, so every net's units lie in
-# pairs mirrored through the centre unit, which is the diode dummy.
+# Inner units are (row, column) with row 0..4 and column 0..12, and every net's units lie in
+# pairs mirrored through the centre unit, which is the diode dummy. A channel's signal and
+# reference units alternate up its columns, and across the rows a unit faces the same side of
+# the next channel, so that coupling between channels stays common mode.
 def unit_nets():
     nets = {}
-    # the pairs left over in the top and bottom rows, with the centre column, carry channels
-    # 6 and 7; a column starts with the other side so that the sides still alternate
-    spare = {0: "s7", 1: "r7", 2: "s7", 3: "r7", 4: "s6", 5: "r6"}
     for j in range(6):
-        first, second = (f"s{j}", f"r{j}") if spare[j][0] == "s" else (f"r{j}", f"s{j}")
-        for row in range(4):
-            nets[(row, j)] = first if row % 2 == 0 else second
-            nets[(4 - row, 12 - j)] = nets[(row, j)]
-        nets[(4, j)] = spare[j]
-        nets[(0, 12 - j)] = spare[j]
+        mirror = 12 - j
+        for row, net in ((0, f"s{j}"), (1, f"r{j}"), (2, f"s{j}"), (3, f"r{j}")):
+            nets[(row, j)] = net
+        for row, net in ((1, f"r{j}"), (2, f"s{j}"), (3, f"r{j}"), (4, f"s{j}")):
+            nets[(row, mirror)] = net
+    # left over pairs and the centre column carry channels 6 and 7
+    spare = {0: "s7", 1: "r7", 2: "s7", 3: "r7", 4: "s6", 5: "r6"}
+    for j, net in spare.items():
+        nets[(4, j)] = net
+        nets[(0, 12 - j)] = net
     for row, net in ((0, "s6"), (1, "r6"), (2, "dref"), (3, "r6"), (4, "s6")):
         nets[(row, 6)] = net
     return nets

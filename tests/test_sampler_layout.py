@@ -18,11 +18,21 @@ def test_every_hold_capacitor_is_centred_on_the_diode_dummy():
     sampler.check_centroids(nets)
 
 
-def test_signal_and_reference_alternate_in_each_column():
+def test_signal_and_reference_of_a_channel_alternate_in_each_column():
     nets = sampler.unit_nets()
     for column in range(13):
-        sides = [nets[(row, column)][0] for row in range(5)]
-        assert all(a != b for a, b in zip(sides, sides[1:]) if "d" not in (a, b)), column
+        for row in range(4):
+            below, above = nets[(row, column)], nets[(row + 1, column)]
+            if below[1:] == above[1:]:
+                assert below[0] != above[0], (row, column)
+
+
+def test_neighbouring_channels_face_the_same_side_across_the_rows():
+    nets = sampler.unit_nets()
+    for row in range(1, 4):
+        for column in list(range(5)) + list(range(7, 12)):
+            left, right = nets[(row, column)], nets[(row, column + 1)]
+            assert left[0] == right[0], (row, column)
 
 
 def test_moved_unit_is_refused():
