@@ -453,3 +453,43 @@ Control-block syntax
    ``>`` and ``<`` in ``let`` and ``if`` are taken as redirections, and measured values do not
    survive into the next transient's plot. Fix: ``gt`` and ``lt``, and values carried in
    variables.
+
+Sampler layout
+--------------
+
+Coupling between the column lines
+   The first draw ran the three nets of each unit column down to the channel on Metal4 lines
+   1 um apart. Extraction gave 54 fF between s0 and r0, 20 fF between r0 and s1 and 18 fF
+   between r0 and s7, so a channel that samples moved a held neighbour by 0.5% of its own step.
+   Fix: the lines are 6 um apart, which gave 25 fF between s0 and r0 and left 11 fF between r0
+   and s1, most of it from their neighbouring tracks in the channel below the array.
+
+Opposite sides facing across the rows
+   A placement that alternated signal and reference along the rows as well as up the columns
+   put each unit beside the other side of the next channel. On the extracted array the sampler
+   bench (whole run of signoff/sampler.toml at ceb6b7b) read a residue of 0.070% at tt, 0.214%
+   at ss_hot, 0.218% at ss_cold and 0.080% at ff_cold, against 0.022%, 0.166%, 0.175% and 0.127%
+   for the first draw (16731f9), because the coupling between channels became differential.
+   Fix: the same side faces across the rows, and the channel tracks are ordered r0, s0, s1, r1,
+   r2, s2 and so on, so that neighbouring tracks of two channels carry the same side. The
+   largest differential coupling between channels fell from 15 fF (r0 to s1) to 5 fF, where a
+   spare unit of channel 6 or 7 stands over another channel's reference unit. The whole run at
+   bbb57bb read 0.014%, 0.135%, 0.143% and 0.169%.
+
+Dummy node heavier than the photodiode node, open
+   The extraction gives dref 84 fF of wiring capacitance against 54 fF on iph, so the dummy
+   node is about 3% of the diode heavier. Most of the difference is the centre unit's own top
+   plate fringe to its neighbours and to the bottom plates, not its line to the channel: that
+   line on Metal3 instead of Metal4 saved only 2 fF. The difference adds to the one between the
+   ideal photodiode of the benches and the cap_cmim dummy, which is larger at the wcs passives,
+   and the residue on the extracted array is above the schematic's at ss_hot and ss_cold
+   (0.135% and 0.143% against 0.111% and 0.120%) and below it at tt and ff_cold. No fix has been
+   tried.
+
+Blocks without a layout in the drawn configuration
+   With the bias block, trim DACs and preamplifiers listed as cells with an empty layout in
+   signoff/sampler.toml, signoff judged drawn_kept_share as met on the schematic only, and the
+   row failed. Fix: those blocks are included as schematic subcircuits through the
+   configuration's spice include, and the sampler is its only cell, so the bench holds the
+   extracted array with its loads as schematic. signoff notes the kit devices that stand in no
+   layout.
