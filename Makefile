@@ -16,6 +16,7 @@ setup: ## install the packages that the project uses
 	@command -v ngspice >/dev/null || (apt-get update && apt-get install -y --no-install-recommends ngspice)
 	@command -v verilator >/dev/null || (apt-get update && apt-get install -y --no-install-recommends verilator)
 	@command -v signoff >/dev/null || { echo "setup: the signoff command is not installed" >&2; exit 1; }
+	@command -v klayout >/dev/null || { echo "setup: klayout is not installed" >&2; exit 1; }
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "setup: PDK_ROOT does not hold ihp-sg13g2" >&2; exit 1; }
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 

@@ -4,8 +4,6 @@ import sys
 
 import pytest
 
-gdstk = pytest.importorskip("gdstk")
-
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 import sampler  # noqa: E402

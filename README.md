@@ -117,8 +117,9 @@ block benches and receive runs at crossed corners doc/crossed_corners.rst.
 
 | command | what it does |
 |---|---|
-| `make setup` | installs what the project uses (ngspice, Icarus Verilog, Verilator, numpy, pytest, matplotlib) |
-| `make test` | pytest, then `signoff run` on each configuration in signoff/; CI runs this |
+| `make setup` | installs what the project uses (ngspice, Icarus Verilog, Verilator, numpy, pytest, matplotlib, gdstk) |
+| `make test` | pytest, the sampler layout, then `signoff run` on each configuration in signoff/; CI runs this |
+| `make layout` | build/layout/sampler.gds from layout/sampler.py, and its picture doc/sampler.png (doc/sampler_layout.rst) |
 | `make receive` | the receive bench at tt, with its figures |
 | `make crossed` | the block benches at four crossed corners, outside CI (`CROSSED_BENCHES=receive` for the whole receiver) |
 | `make netlist` | transistor counts and nets with a single connection |
