@@ -493,3 +493,11 @@ Blocks without a layout in the drawn configuration
    configuration's spice include, and the sampler is its only cell, so the bench holds the
    extracted array with its loads as schematic. signoff notes the kit devices that stand in no
    layout.
+
+Photodiode node over its budget, open
+   The noise bench's own array transient at tt on the extracted sampler reads 1.208 pF on the
+   photodiode node with its 1 pF diode, so the switch drains and wiring add 0.208 pF against the
+   plan's 0.2 pF (0.160 pF on the schematic with 20 fF of estimated wiring). Extraction gives iph
+   54 fF of wiring, 35 fF of which is the coupling between the source and drain stripes of its
+   eight switches, which the device model does not carry. The kept share is still above the
+   schematic's at every corner (0.7719 at ff_cold), so no fix has been tried.

@@ -88,3 +88,26 @@ and source of its own eight switches, which the schematic counts only as device 
 dummy node carries 30 fF more than the photodiode node, mostly its Metal4 line from the centre
 of the array under the bottom plates (24 fF to vss), so the two input nodes differ by about 3%
 of the 1 pF diode.
+
+The receiver's configuration simulates the sampler extracted in every bench that holds it. Single
+runs of its block benches at tt (``signoff sim signoff/fiemux.toml BENCH --corner tt`` at
+5525a65, extracted sampler, other blocks schematic) read:
+
+=========  ==========================================  ===========  ==========================
+bench      figure                                      extracted    schematic, whole run of
+                                                                    fb8717e
+=========  ==========================================  ===========  ==========================
+sampler    kept share                                  0.7783       0.7732
+sampler    residue                                     0.014%       0.033%
+trimdac    settling                                    0.441 ns     0.415 ns
+trimdac    DAC charge on the photodiode node           0.096 fC     0.107 fC
+noise      kept share                                  0.7786       0.7737 (own runs)
+noise      photodiode node with the 1 pF diode         1.208 pF     1.160 pF (own runs)
+noise      sampling node                               4.793 pF     4.724 pF (own runs)
+noise      input-referred noise                        0.400 fC     0.394 fC
+=========  ==========================================  ===========  ==========================
+
+The photodiode node's added capacitance (1.208 pF less the 1 pF diode) is 0.208 pF, just over the
+0.2 pF that the plan allows for the switch drains and wiring. The kept share, which that budget
+protects, is higher than the schematic's, because the coupling of iph to the hold nodes inside the
+switches moves charge the same way as the switch.
