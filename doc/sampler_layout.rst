@@ -109,5 +109,4 @@ noise      input-referred noise                        0.400 fC     0.394 fC
 
 The photodiode node's added capacitance (1.208 pF less the 1 pF diode) is 0.208 pF, just over the
 0.2 pF that the plan allows for the switch drains and wiring. The kept share, which that budget
-protects, is higher than the schematic's, because the coupling of iph to the hold nodes inside the
-switches moves charge the same way as the switch.
+protects, is nonetheless higher than the schematic's at every corner.
