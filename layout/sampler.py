@@ -82,9 +82,9 @@ PTAP_Y = -12.0
 CHANNEL_A = ["iph", None, "dref"] + [f"{side}{k}" for k in range(8)
                                      for side in ("rs" if k % 2 == 0 else "sr")]
 CHANNEL_A_Y = 12.0
+CHANNEL_A_PITCH = 1.5
 # channel below the switch row, top to bottom
 CHANNEL_B = [f"sw_b{k}" for k in range(8)]
-CHANNEL_A_PITCH = 1.5
 CHANNEL_B_Y = -3.5
 CHANNEL_B_PITCH = 1.0
 
@@ -155,7 +155,7 @@ def switch_cell():
         rect(cell, CONT, x, gate_y - 0.08, x + 0.16, gate_y + 0.08)
     rect(cell, METAL1, 0.34, gate_y - 0.13, 0.34 + 3 * FINGER_PITCH + GATE_L, gate_y + 0.13)
 
-    # source and drain stripes, contacts as the kit places them
+    # source and drain stripes, contacts at the pitch of the kit's cell
     for stripe in range(FINGERS + 1):
         x = 0.07 + stripe * FINGER_PITCH
         rect(cell, METAL1, x, 0, x + 0.16, FINGER_W)
