@@ -79,19 +79,19 @@ net                extracted  estimate in the schematic simulations
 iph                53.8 fF    20 fF
 dref               84.2 fF    none
 sw_b0 to sw_b7     13 to 25   40 fF each
-s0 to s7, r0 to    107 to     15 fF each in the fixtures' channel loads,
+s0 to s7, r0 to    106 to     15 fF each in the fixtures' channel loads,
 r7                 149 fF     which stay
 =================  =========  ===========================================
 
 Of the photodiode node's 53.8 fF, 35 fF is the coupling between the metal stripes of the drain
 and source of its own eight switches, which the schematic counts only as device overlap. The
-dummy node carries 30 fF more than the photodiode node, mostly its Metal4 line from the centre
-of the array under the bottom plates (24 fF to vss), so the two input nodes differ by about 3%
+dummy node carries 30 fF more than the photodiode node, mostly the fringe of the centre unit's
+top plate to its neighbours and to the bottom plates, so the two input nodes differ by about 3%
 of the 1 pF diode.
 
 The receiver's configuration simulates the sampler extracted in every bench that holds it. Single
-runs of its block benches at tt (``signoff sim signoff/fiemux.toml BENCH --corner tt`` at
-5525a65, extracted sampler, other blocks schematic) read:
+runs of its benches at tt (``signoff sim signoff/fiemux.toml BENCH --corner tt`` on the layout of
+bbb57bb, extracted sampler, other blocks schematic) read:
 
 =========  ==========================================  ===========  ==========================
 bench      figure                                      extracted    schematic, whole run of
@@ -105,7 +105,14 @@ noise      kept share                                  0.7786       0.7737 (own 
 noise      photodiode node with the 1 pF diode         1.208 pF     1.160 pF (own runs)
 noise      sampling node                               4.793 pF     4.724 pF (own runs)
 noise      input-referred noise                        0.400 fC     0.394 fC
+receive    bit errors at 24 and 28 fC                  0            0
+receive    wake                                        52 ns        20 ns
+receive    receive power                               2.148 mW     2.159 mW
+receive    power-down current                          0.348 uA     0.351 uA
+receive    decision-point signal at 24 fC              30.19 mV     30.77 mV
 =========  ==========================================  ===========  ==========================
+
+The receive run at tt took 19 wall minutes with two other simulations on the machine.
 
 The photodiode node's added capacitance (1.208 pF less the 1 pF diode) is 0.208 pF, just over the
 0.2 pF that the plan allows for the switch drains and wiring. The kept share, which that budget
