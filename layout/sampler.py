@@ -4,6 +4,7 @@
 usage: sampler.py OUTPUT.gds
 """
 
+import datetime
 import sys
 from pathlib import Path
 
@@ -387,7 +388,8 @@ def main(argv):
     output = Path(argv[1])
     output.parent.mkdir(parents=True, exist_ok=True)
     library = build()
-    library.write_gds(str(output))
+    # a fixed time stamp, so that a rebuild gives the same file
+    library.write_gds(str(output), timestamp=datetime.datetime(2000, 1, 1))
     top = library.top_level()[0]
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"sampler: {x1 - x0:.2f} um by {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0) / 1e6:.4f} mm2")
