@@ -485,8 +485,8 @@ Dummy node heavier than the photodiode node, open
    and the residue on the extracted array is above the schematic's at ss_hot and ss_cold
    (0.135% and 0.143% against 0.111% and 0.120%) and below it at tt and ff_cold. The receive run
    at tt on the extracted sampler also decided ones on channels 0, 1, 3 and 5 in the first frame
-   after release, where both nodes fall from vdd, and read a wake of 52 ns against 20 ns on the
-   schematic. A dummy unit about 3% smaller (25.38 um square, with xdiode of the schematic
+   after release and read a wake of 52 ns against 20 ns on the schematic, most likely from the
+   same difference, because both nodes fall from vdd in that frame (not checked). A dummy unit about 3% smaller (25.38 um square, with xdiode of the schematic
    changed to match) would balance the two nodes at tt. It has not been tried.
 
 Blocks without a layout in the drawn configuration
