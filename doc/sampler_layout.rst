@@ -112,7 +112,11 @@ receive    power-down current                          0.348 uA     0.351 uA
 receive    decision-point signal at 24 fC              30.19 mV     30.77 mV
 =========  ==========================================  ===========  ==========================
 
-The receive run at tt took 19 wall minutes with two other simulations on the machine.
+The receive run at tt took 19 wall minutes with two other simulations on the machine. Runs of
+the receive bench at ss_cold and ff_cold on the same layout read no bit error, a wake of 124 ns
+and 60 ns (100 ns and 60 ns on the schematic), a receive power of 1.565 mW and 2.827 mW, and a
+decision-point signal of 26.83 mV and 32.78 mV (27.28 mV and 33.43 mV). The receive bench has
+not been run at ss_hot on the extracted sampler, nor has the threshold bench.
 
 The photodiode node's added capacitance (1.208 pF less the 1 pF diode) is 0.208 pF, just over the
 0.2 pF that the plan allows for the switch drains and wiring. The kept share, which that budget
