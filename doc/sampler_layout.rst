@@ -40,7 +40,7 @@ coupling between channels is mostly common mode.
 The 32 PMOS switches (w=40u l=0.13u ng=4, fingers of 10 um) stand in one row below that
 channel, all in the same orientation, in one n-well tied to vreset along its lower edge. The
 sixteen sampling switches are in the middle, each signal switch beside its reference switch, so
-the photodiode track spans only the eight signal switches. The reset switches of channels 0 to
+the photodiode track is only 112 um long. The reset switches of channels 0 to
 3 are on the left and of channels 4 to 7 on the right. The gate lines sw_b0 to sw_b7 and
 vreset run on Metal3 below the row, and a substrate tie stripe under them carries vss. Every
 port is labelled on its Metal3 track in the top cell, and so is dref, which the benches probe.
