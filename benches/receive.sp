@@ -13,8 +13,8 @@ vpwrdn pwrdn_source 0 pwl(0 {trimmed*vdd} 102n {trimmed*vdd} 102.1n 0)
 rpwrdn pwrdn_source pwrdn 1k
 
 * trim logic, built in the run folder by ngspice vlnggen before the first transient
-atrim [trim_clk_d word_d rst_n_d pwrdn_d start_d data_d7 data_d6 data_d5 data_d4 data_d3 data_d2
-+ data_d1 data_d0]
+atrim [trim_clk_in word_in rst_n_d pwrdn_d start_d data_in7 data_in6 data_in5 data_in4 data_in3 data_in2
++ data_in1 data_in0]
 + [done_d search_d range_d7 range_d6 range_d5 range_d4 range_d3 range_d2 range_d1 range_d0 code_d47
 + code_d46 code_d45 code_d44 code_d43 code_d42 code_d41 code_d40 code_d39 code_d38 code_d37 code_d36
 + code_d35 code_d34 code_d33 code_d32 code_d31 code_d30 code_d29 code_d28 code_d27 code_d26 code_d25

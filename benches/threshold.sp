@@ -69,8 +69,8 @@ adecision0 decision0 tick_b null null decision_q0 null hold
 .model hold d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
 
 acontrol [tick_d word_q decision_q7 decision_q6 decision_q5 decision_q4 decision_q3 decision_q2
-+ decision_q1 decision_q0 trim_clk_d word_d rst_n_d pwrdn_d start_d data_d7 data_d6 data_d5 data_d4
-+ data_d3 data_d2 data_d1 data_d0]
++ decision_q1 decision_q0 trim_clk_in word_in rst_n_d pwrdn_d start_d data_in7 data_in6 data_in5 data_in4
++ data_in3 data_in2 data_in1 data_in0]
 + [charge9 charge8 charge7 charge6 charge5 charge4 charge3 charge2 charge1 charge0 done_d search_d
 + range_d7 range_d6 range_d5 range_d4 range_d3 range_d2 range_d1 range_d0 code_d47 code_d46 code_d45
 + code_d44 code_d43 code_d42 code_d41 code_d40 code_d39 code_d38 code_d37 code_d36 code_d35 code_d34

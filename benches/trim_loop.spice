@@ -11,9 +11,24 @@
 vrst_n rst_n 0 pwl(0 0 10n 0 10.1n {(1 - trimmed)*vdd})
 vstart start 0 {(1 - trimmed)*vdd}
 atrim_sense [trim_clk word_clk rst_n pwrdn start data7 data6 data5 data4 data3 data2 data1 data0]
-+ [trim_clk_d word_d rst_n_d pwrdn_d start_d data_d7 data_d6 data_d5 data_d4 data_d3 data_d2 data_d1
-+ data_d0] trim_sense
++ [trim_clk_a word_a rst_n_d pwrdn_d start_d data_a7 data_a6 data_a5 data_a4 data_a3 data_a2 data_a1
++ data_a0] trim_sense
 .model trim_sense adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1p fall_delay=1p)
+
+* Once trimmed, rst_n holds the clock, word_clk and decisions away from d_cosim. A decision that
+* reached d_cosim while its slicer was still regenerating stopped a transient on a time step too
+* small, and d_cosim cannot abandon a time step.
+atrim_gate_trim_clk [trim_clk_a rst_n_d] trim_clk_in trim_gate
+atrim_gate_word [word_a rst_n_d] word_in trim_gate
+atrim_gate_data0 [data_a0 rst_n_d] data_in0 trim_gate
+atrim_gate_data1 [data_a1 rst_n_d] data_in1 trim_gate
+atrim_gate_data2 [data_a2 rst_n_d] data_in2 trim_gate
+atrim_gate_data3 [data_a3 rst_n_d] data_in3 trim_gate
+atrim_gate_data4 [data_a4 rst_n_d] data_in4 trim_gate
+atrim_gate_data5 [data_a5 rst_n_d] data_in5 trim_gate
+atrim_gate_data6 [data_a6 rst_n_d] data_in6 trim_gate
+atrim_gate_data7 [data_a7 rst_n_d] data_in7 trim_gate
+.model trim_gate d_and(rise_delay=1p fall_delay=1p)
 
 atrim_drive [done_d search_d range_d7 range_d6 range_d5 range_d4 range_d3 range_d2 range_d1 range_d0
 + code_d47 code_d46 code_d45 code_d44 code_d43 code_d42 code_d41 code_d40 code_d39 code_d38 code_d37

@@ -249,3 +249,42 @@ def test_digital_nodes_stay_apart_from_the_fixture():
         analog |= spice_nodes((ROOT / name).read_text())
     shared = digital & analog - {"tick", "word_clk", *(f"data{k}" for k in range(8))}
     assert not shared
+
+
+def digital_outputs(text):
+    """{node: [devices]} of the XSPICE outputs in a deck's netlist part."""
+    text = re.sub(r"\n\+", " ", text.split("\n.control\n")[0])
+    models = dict(re.findall(r"(?m)^\.model (\w+) (\w+)", text))
+    outputs = {}
+    for line in text.splitlines():
+        if not re.match(r"a\w+ ", line):
+            continue
+        name, rest = line.split(None, 1)
+        vectors_found = re.findall(r"\[([^\]]*)\]", rest)
+        words = re.sub(r"\[[^\]]*\]", "[]", rest).split()
+        kind = models.get(words[-1], "")
+        if kind == "d_dff":
+            nodes = words[4:6]
+        elif len(vectors_found) == 2:
+            nodes = vectors_found[1].split()
+        else:
+            nodes = [words[-2]]
+        for node in nodes:
+            if node != "null":
+                outputs.setdefault(node, []).append(name)
+    return outputs
+
+
+@pytest.mark.parametrize("deck", ["benches/threshold.sp", "benches/receive.sp"])
+def test_every_digital_node_has_one_driver(deck):
+    # two XSPICE outputs on one node fight, and the controller then never saw word_clk
+    outputs = digital_outputs((ROOT / deck).read_text())
+    for node, devices in digital_outputs((ROOT / "benches/trim_loop.spice").read_text()).items():
+        outputs.setdefault(node, []).extend(devices)
+    assert "data_in0" in outputs and "done_d" in outputs
+    assert {node: devices for node, devices in outputs.items() if len(devices) > 1} == {}
+
+
+def test_two_drivers_are_found():
+    text = "aone [a] [x] bridge\natwo [b c] x gate\n.model bridge adc_bridge()\n.model gate d_and()\n"
+    assert digital_outputs(text)["x"] == ["aone", "atwo"]
