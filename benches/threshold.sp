@@ -143,7 +143,10 @@ foreach supply 1.08 1.32
     save vdd temp_c word_clk data0 data1 data2 data3 data4 data5 data6 data7 i(vlight)
     save trim_search dac_code0 dac_code1 dac_code2 dac_code3 dac_code4 dac_code5 dac_code6 dac_code7 dac_code8 dac_code9 dac_code10 dac_code11 dac_code12 dac_code13 dac_code14 dac_code15 dac_code16 dac_code17 dac_code18 dac_code19 dac_code20 dac_code21 dac_code22 dac_code23 dac_code24 dac_code25 dac_code26 dac_code27 dac_code28 dac_code29 dac_code30 dac_code31 dac_code32 dac_code33 dac_code34 dac_code35 dac_code36 dac_code37 dac_code38 dac_code39 dac_code40 dac_code41 dac_code42 dac_code43 dac_code44 dac_code45 dac_code46 dac_code47
     save xch0.outp xch0.outn xch1.outp xch1.outn xch2.outp xch2.outn xch3.outp xch3.outn xch4.outp xch4.outn xch5.outp xch5.outn xch6.outp xch6.outn xch7.outp xch7.outn
-    tran 0.2n 830n
+    * At 1.08 V and -40 C one mismatch sample stopped on a time step too small at 704 ns with a
+    * 0.2 ns cap and ran through at 0.1 ns.
+    let step_cap = 0.2e-9 - 0.1e-9*(($supply lt 1.2) and ($temperature lt 0))
+    tran $&step_cap 830n
     meas tran supply_v find v(vdd) at=100n
     meas tran temp_run find v(temp_c) at=100n
     foreach pin trim_search dac_code0 dac_code1 dac_code2 dac_code3 dac_code4 dac_code5 dac_code6 dac_code7 dac_code8 dac_code9 dac_code10 dac_code11 dac_code12 dac_code13 dac_code14 dac_code15 dac_code16 dac_code17 dac_code18 dac_code19 dac_code20 dac_code21 dac_code22 dac_code23 dac_code24 dac_code25 dac_code26 dac_code27 dac_code28 dac_code29 dac_code30 dac_code31 dac_code32 dac_code33 dac_code34 dac_code35 dac_code36 dac_code37 dac_code38 dac_code39 dac_code40 dac_code41 dac_code42 dac_code43 dac_code44 dac_code45 dac_code46 dac_code47
