@@ -145,5 +145,7 @@ them toggles after the trim or in power-down.
      - out
      - high from the end of the search until ``rst_n``
 
-The transistor benches do not run the trim logic yet, and apply the nominal code of an ideal
-channel, 37, on every channel.
+The receive and threshold benches run trim_sar through d_cosim with one decision a bit and a
+wait of 8 clocks, because their transients carry no noise. Each trims its die once in a
+transient of its own at 27 C and 1.2 V, and drives the codes that it read at the end of that
+transient from sources in every later transient.

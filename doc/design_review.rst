@@ -70,7 +70,8 @@ First review
      - balance code 0 is not flagged
      - minor
      - out_of_range at balance code 0 and above 51
-     - none yet: the trim search is not built
+     - trim cases at both ends of the range in tests/test_trim_sar.py (Icarus); the logic bench row is not built
+       (listed)
    * - 10
      - noise quoted in sampled charge reads low
      - minor
@@ -85,7 +86,8 @@ First review
      - codes changed at the word edge make trim read a stale word
      - serious
      - trim_sar changes a channel's code in its reset phase and reads its decision six bits later
-     - none yet: the trim search is not built
+     - the trim case with the slicer one frame late in tests/test_trim_sar.py (Icarus), which also fails on a code change
+       away from the channel's reset-phase edge; trim in the receive and threshold benches
    * - 13
      - a rising DAC step puts the threshold at -12 fC
      - serious
@@ -100,12 +102,13 @@ First review
      - trim decisions near balance carry 0.5 fC rms on silicon
      - minor
      - majority of VOTES decisions a bit
-     - none yet: the trim search is not built
+     - the noisy trim case at VOTES 15 in tests/test_trim_sar.py (Icarus); the logic bench row is not built (listed)
    * - 16
      - no start rule for the trim, no rule for power-down during it
      - serious
      - search starts at least 1 us after release and restarts after any power-down
-     - none yet: the trim search is not built
+     - the trim cases with a late start and with power-down in the middle of a search in
+       tests/test_trim_sar.py (Icarus); the logic bench row is not built (listed)
    * - 17
      - ngspice reset drops option temp, so a trim can run at the corner's temperature
      - serious
@@ -161,15 +164,18 @@ Second review
      - serious
      - trim_sar takes pwrdn and waits 128 clocks after release and after reset before its first
        trial, restarting from the MSB
-     - none yet: trim_sar is not built, and its pending entry carries the rule
+     - the trim case with power-down in the middle of a search and wrong decisions for 1 us
+       after release in tests/test_trim_sar.py (Icarus); the logic bench row is not built (listed)
    * - 25
      - trim logic clocked on clk draws about 98 uA in power-down, which a d_cosim controller
        never shows
      - serious
      - trim_sar runs on trim_clk, which phases takes from the gated clock and holds low in
        power-down, behind a clock gate that opens only during a search
-     - trim_clk is built and loaded with 20 fF in every receiver bench, so powerdown_current
-       includes its driver; the flow's leakage figure waits for trim_sar (listed)
+     - trim_clk is loaded with 20 fF in every receiver bench, so powerdown_current includes its
+       driver; the trim case that counts gated-clock edges in power-down and after done in
+       tests/test_trim_sar.py (Icarus); the flow's leakage and clock-gate current are not built
+       (listed)
    * - 26
      - the vreset driver is budgeted for half the array's charge, in one direction
      - serious
@@ -186,10 +192,10 @@ Second review
      - light in power-down pulls the photodiode node below vss, about 1.8 V across a sampling
        switch's gate oxide
      - serious
-     - today every sampling and reset switch is closed in power-down, so iph is held at vdd
-       through the array and vreset. The NMOS clamps to vss and the open sampling switches of
-       the later plan are not landed (listed): in a trial iph dipped 16 mV below vss at release,
-       and at ff_cold the open switch's gate is at the 1.32 V limit itself
+     - superseded by 37: every sampling and reset switch is closed in power-down, so iph is
+       held at vdd through the array and vreset. The NMOS clamps to vss of the later plan were
+       dropped: in a trial iph dipped 16 mV below vss at release, and at ff_cold an open
+       switch's gate sits at the 1.32 V limit itself
      - row powerdown_light_oxide (pdlight bench, 1.5 uA of light in power-down) at every corner
 
 Review of the second review's fixes
@@ -220,20 +226,22 @@ Review of the second review's fixes
      - trim_sar samples word_clk in a race with trim_clk
      - serious
      - word_clk is sampled on the falling edge of trim_clk and data on the rising edge
-     - none yet: trim_sar is not built (listed)
+     - the trim case with word_clk launched 0.15 ns before the capturing edge in tests/test_trim_sar.py (Icarus);
+       the flow's slack rows are not built (listed)
    * - 32
      - trim_sar cannot see pwrdn on a clock that stops in power-down
      - serious
      - pwrdn clears the search state and the wait counter asynchronously, never the codes, and
        its release is synchronised by two flip-flops on trim_clk
-     - none yet: trim_sar is not built (listed)
+     - the trim case with a 2 ns power-down while trim_clk is stopped in tests/test_trim_sar.py (Icarus); the
+       logic bench and reset test rows are not built (listed)
    * - 33
      - the clamps open at release before vreset has restored the array
      - minor
-     - a release counter holds the power-down switch state for ten frames; not built yet (listed).
-       Without clamps the case does not arise today, because iph leaves power-down at vdd and a
-       sampling switch holds it from the first clock edge
-     - none yet for the counter; row powerdown_light_oxide covers power-down only
+     - superseded by 37: with no clamps the case does not arise, because iph leaves power-down
+       at vdd and a sampling switch holds it from the first clock edge, so the release counter
+       was dropped
+     - wake_time at every corner; row powerdown_light_oxide covers power-down
 
 Review of the first cut
 -----------------------
