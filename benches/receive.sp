@@ -6,10 +6,13 @@ Fiemux receive bench: power-down, release and PRBS-7 at 24 and 28 fC a bit
 .include $ROOT/benches/trim_loop.spice
 .include $ROOT/benches/receive_light.spice
 
-* The trim transient runs awake and dark. The corner's transient releases power-down at 102 ns,
-* on a falling clock edge.
+* Both transients start from an operating point in power-down, because the awake one failed to
+* converge at ss. The trim transient releases power-down at 14 ns and the trim logic's reset
+* at 400 ns, once the bias and vreset have settled, and stays dark. The corner's transient
+* releases power-down at 102 ns, on a falling clock edge.
 .param light_gain={trimmed*1e-6}
-vpwrdn pwrdn_source 0 pwl(0 {trimmed*vdd} 102n {trimmed*vdd} 102.1n 0)
+.param release={trimmed ? 102n : 14n} trim_start=400n
+vpwrdn pwrdn_source 0 pwl(0 {vdd} {release} {vdd} {release + 0.1n} 0)
 rpwrdn pwrdn_source pwrdn 1k
 
 * trim logic, built in the run folder by ngspice vlnggen before the first transient
@@ -49,13 +52,13 @@ shell 'ngspice vlnggen $ROOT/benches/trim_sar_cosim.v $ROOT/rtl/trim_sar.sv > tr
 * Any XSPICE device cuts trtol to 1 for the whole circuit. Keep the default, 7.
 set xtrtol=7
 
-* trim at 27 C and 1.2 V in the dark, from an awake operating point
+* trim at 27 C and 1.2 V in the dark
 alterparam vdd = 1.2
 reset
 option temp = 27
 save vdd temp_c done trim_search dac_code0 dac_code1 dac_code2 dac_code3 dac_code4 dac_code5 dac_code6 dac_code7 dac_code8 dac_code9 dac_code10 dac_code11 dac_code12 dac_code13 dac_code14 dac_code15 dac_code16 dac_code17 dac_code18 dac_code19 dac_code20 dac_code21 dac_code22 dac_code23 dac_code24 dac_code25 dac_code26 dac_code27 dac_code28 dac_code29 dac_code30 dac_code31 dac_code32 dac_code33 dac_code34 dac_code35 dac_code36 dac_code37 dac_code38 dac_code39 dac_code40 dac_code41 dac_code42 dac_code43 dac_code44 dac_code45 dac_code46 dac_code47
-* done rose 562 ns in on the threshold fixture at tt, after a wait of 8 clocks and six frames
-tran 0.2n 600n
+* done rose 552 ns after the trim logic's reset on the threshold fixture at tt
+tran 0.2n 1000n
 let last = length(time) - 1
 let trim_vdd = v(vdd)[last]
 let trim_temp = v(temp_c)[last]

@@ -11,6 +11,7 @@ rpwrdn 0 pwrdn 1k
 * opens here at that edge, half a bit sooner than in the receiver, whose latch has not yet seen
 * p7. The frame is dark and precedes the kernel's reference frame.
 .param release=0.1n phase0=2.05n select_before={vdd}
+.param trim_start=10n
 .ic v(iph)=0.7 v(xsampler.dref)=0.7
 .ic v(s0)=0.7 v(r0)=0.7 v(s1)=0.7 v(r1)=0.7 v(s2)=0.7 v(r2)=0.7 v(s3)=0.7 v(r3)=0.7 v(s4)=0.7 v(r4)=0.7 v(s5)=0.7 v(r5)=0.7 v(s6)=0.7 v(r6)=0.7 v(s7)=0.7 v(r7)=0.7
 

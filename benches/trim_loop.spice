@@ -8,7 +8,8 @@
 .param code0=37 code1=37 code2=37 code3=37 code4=37 code5=37 code6=37 code7=37
 
 * logic inputs
-vrst_n rst_n 0 pwl(0 0 10n 0 10.1n {(1 - trimmed)*vdd})
+* each deck sets trim_start, the release of rst_n in the trim transient
+vrst_n rst_n 0 pwl(0 0 {trim_start} 0 {trim_start + 0.1n} {(1 - trimmed)*vdd})
 vstart start 0 {(1 - trimmed)*vdd}
 atrim_sense [trim_clk word_clk rst_n pwrdn start data7 data6 data5 data4 data3 data2 data1 data0]
 + [trim_clk_a word_a rst_n_d pwrdn_d start_d data_a7 data_a6 data_a5 data_a4 data_a3 data_a2 data_a1

@@ -324,6 +324,15 @@ A phase slip that the channel model hides
 Whole-receiver benches
 ----------------------
 
+Awake operating point at ss
+   The receive bench's trim transient first started from an operating point with pwrdn low.
+   In the whole run of bde01ec that operating point failed with a time step too small at
+   ss_hot and ss_cold (ss process at 27 C and 1.2 V), so no trim ran and both runs gave no
+   figure, while tt and ff_cold trimmed. Fix: the trim transient starts in power-down like
+   the corner's transient, releases power-down at 14 ns and the trim logic's reset at 400 ns,
+   once the bias and vreset have settled, and lasts 1000 ns. Its search then ended at 963 ns
+   at ss with every code at 38 (trim transient alone, run outside signoff).
+
 Icarus runs once a process
    A second transient or a reset after a d_cosim run with Icarus prints "This VVP simulation
    has already run and can not be reused", and the controller then gets no inputs. The
