@@ -333,6 +333,21 @@ Awake operating point at ss
    once the bias and vreset have settled, and lasts 1000 ns. Its search then ended at 963 ns
    at ss with every code at 38 (trim transient alone, run outside signoff).
 
+Two drivers on word_d
+   The trim logic's input bridge first wrote its copy of word_clk to word_d, the node of the
+   controller's own bridge, which was harmless while both followed word_clk. Once an AND gate
+   held the trim logic's inputs low after the trim, the two outputs fought, the controller never
+   saw word_clk, and a threshold transient ended with no kernel pulse. Fix: the trim logic's
+   inputs have their own nodes, and a test fails on any XSPICE node with two drivers in the
+   receive and threshold decks.
+
+Gating the trim logic's inputs
+   Sample 4 of the threshold bench stopped with a time step too small at 703.6 ns at 1.08 V and
+   -40 C, 1.55 ns after a strobe, with the decisions also feeding the trim logic's d_cosim
+   inputs. Holding those inputs low once the codes were set gave the same stop at the same time,
+   so the inputs were not the cause; the gate was kept, because the trim logic has nothing to do
+   then. A 0.1 ns cap at that extreme ran through (Threshold drift after trim).
+
 Icarus runs once a process
    A second transient or a reset after a d_cosim run with Icarus prints "This VVP simulation
    has already run and can not be reused", and the controller then gets no inputs. The
