@@ -293,7 +293,8 @@ Findings 37 and 38 changed the plan to follow what was built and measured.
      - the plan follows the built power-down, with every switch closed, iph, the dummy node and
        the array at vdd, and no release hold or clamps; findings 28 and 33 are superseded. The
        whole run of fb8717e measured the wake at 20, 68, 100 and 60 ns at tt, ss_hot, ss_cold
-       and ff_cold (schematic)
+       and ff_cold (schematic), and that of 6bec40d, with the trim in the loop and the sampler
+       extracted, at 52, 100, 124 and 60 ns
      - row powerdown_light_oxide (pdlight bench) and wake_time at every corner
    * - 38
      - four receive runs and four threshold samples need about 290 CPU minutes, more than a

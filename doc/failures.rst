@@ -261,24 +261,25 @@ Time step on vbn
 
 Threshold drift after trim
    With the trim in the loop, the threshold bench's four mismatch samples at tt, each trimmed
-   once at 27 C and 1.2 V, read 1.44, 1.40, 2.38 and 1.36 fC from 12 fC over their eight
-   channels and four extremes (extracted sampler, commit c1a10e0 for samples 1 to 3, and for
-   sample 4 its stopped extreme rerun at a 0.1 ns cap). The miss is one channel: channel 5 of
-   sample 3, trimmed to code 35, reads 9.62 fC at 1.08 V and -40 C and 12.61 fC at 1.32 V and
-   85 C. Across the samples a channel's threshold moves by 0.5 to 3 fC over the four extremes,
+   once at 27 C and 1.2 V, read 1.44, 1.40, 2.42 and 1.36 fC from 12 fC over their eight
+   channels and four extremes (extracted sampler, whole run of 6bec40d). The miss is one
+   channel: channel 5 of sample 3, trimmed to code 35, reads 9.58 fC at 1.08 V and -40 C and
+   12.61 fC at 1.32 V and 85 C. Across the samples a channel's threshold moves by 0.5 to 3 fC over the four extremes,
    against the 0.35 fC that the plan gives offset drift, and the worst extreme is 1.08 V and
    -40 C in three samples of four. The trim cancels each channel's offset at 27 C alone. A hand
    estimate, not separated by simulation, puts most of the drift on the slicer, whose offset
    (2.25 mV rms at its own input, about 1 fC referred through the preamplifier) comes largely
    from its latch devices during regeneration, which change with supply and temperature. The
-   row stays open with 2.38 fC. Attempts:
+   row stays open with 2.42 fC. Attempts:
 
    1. Trim in the loop with the half-code unit on the signal side (schematic sampler, commit
       5fdfb31): samples 1 and 2 read 1.45 and 0.58 fC, and their mean thresholds 11.19 and
       11.81 fC followed each die's vstep.
    2. vstep raised 3% so that a die without mismatch centres on 12 fC (extracted sampler,
-      commit c1a10e0): the mean thresholds read 11.58, 12.44, 11.29 and 12.40 fC, and the worst
-      channels 1.44, 1.40, 2.38 and 1.36 fC. Kept.
+      signoff sim of commit c1a10e0, sample 4's stopped extreme rerun at a 0.1 ns cap): the
+      mean thresholds read 11.58, 12.44, 11.29 and 12.40 fC, and the worst channels 1.44, 1.40,
+      2.38 and 1.36 fC. Kept, and the whole run of 6bec40d, with the 0.1 ns cap at 1.08 V and
+      -40 C in every sample, read 1.44, 1.40, 2.42 and 1.36 fC.
    3. The slicer's PMOS latch devices at 0.5 um instead of 0.25 um, for half their mismatch
       (sample 3 of attempt 2 alone, run outside signoff): channel 5 read 10.53 fC at 1.08 V and
       -40 C (1.47 fC from 12 fC), but at 1.08 V and 85 C its decisions no longer bracketed a

@@ -20,43 +20,42 @@ analog block works at one eighth of the bit rate.
 
 ## Results
 
-Every figure below but those marked (e) comes from one whole `signoff run` of commit fb8717e
-(schematic simulation, netlists with estimated wire loads), made with `.ci/run` in a fresh clone
-with an empty HOME on the 8-core design machine. The commits after it change documents and tests,
-add the trimcharge bench, and change the trim DAC, whose half-code unit moved to the signal side
-and whose units became separate instances. After that change `signoff sim` at tt (commit 6224df0,
-schematic) read a DAC settling of 0.4126 ns and a diode charge of 0.1071 fC (trimdac bench), and a
-kept share of 0.7733 and a residue of 0.0333% (sampler bench). Nothing is extracted yet, and the
-Python model is not built. The trim logic is not built either, so every bench applies the code that
-an ideal channel trims to (37) on every channel, and the receive bench does not trim. The verdict
-was SIGNOFF OPEN: 23 of 36 items passed, and every row that failed stands in signoff/pending.
+Every figure below comes from one whole `signoff run` of commit 6bec40d on both configurations,
+made with `.ci/run` in a fresh clone with an empty HOME on the 8-core design machine. The drawn
+sampling array is simulated extracted (capacitance only) in every bench that holds it, and every
+other block is schematic with estimated wire loads. The receive and threshold benches trim each die
+with trim_sar through d_cosim in a transient of their own at 27 C and 1.2 V, and drive its codes
+from sources in every later transient. The Python model, the logic bench, the reset test and the
+flow are not built. The verdicts were SIGNOFF OPEN for fiemux (25 of 38 items passed, and every row
+that failed stands in signoff/pending) and SIGNOFF PASS for sampler.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
 | receive_typical, prbs_errors: bit errors at 24 and 28 fC | 0 | 0 | 0 | 0 | 0 | receive |
-| wake_time (ns) | 1000 | 20 | 68 | 100 | 60 | receive |
-| receive_power (mW) | 2.4 at tt | 2.159 | 1.645 | 1.574 | 2.841 | receive |
-| powerdown_current (uA) | 2 at tt | 0.351 (a) | 0.930 (a) | 0.006 (a) | 0.152 (a) | receive |
-| decision-point signal at 24 fC (mV) | | 30.77 | 26.67 | 27.28 | 33.43 | receive |
-| noise, input-referred (fC rms) | 0.8, stretch 0.6 | 0.394 (b) | 0.459 (b) | 0.369 (b) | 0.333 (b) | noise |
-| threshold_error (fC), 4 samples at tt | 1.5 | 4.23, none, none, 5.91 (unmet, untrimmed) (d) | | | | threshold |
-| bias_startup (ns) | 500 | 178 | 296 | 296 | 231 | bias |
-| bias_wake (ns) | 400 | 269 | 296 | 317 | 248 | bias |
-| vreset_restore (ns) | 400 | 316 | 378 | 246 | 247 | bias |
+| wake_time (ns) | 1000 | 52 | 100 | 124 | 60 | receive |
+| receive_power (mW) | 2.4 at tt | 2.148 | 1.635 | 1.565 | 2.827 | receive |
+| powerdown_current (uA) | 2 at tt | 0.348 (a) | 0.929 (a) | 0.006 (a) | 0.144 (a) | receive |
+| decision-point signal at 24 fC (mV) | | 30.19 | 26.21 | 26.84 | 32.78 | receive |
+| noise, input-referred (fC rms) | 0.8, stretch 0.6 | 0.400 (b) | 0.465 (b) | 0.374 (b) | 0.338 (b) | noise |
+| threshold_error (fC), 4 samples at tt | 1.5 | 1.44, 1.40, 2.42 (unmet), 1.36 (d) | | | | threshold |
+| bias_startup (ns) | 500 | 179 | 298 | 298 | 230 | bias |
+| bias_wake (ns) | 400 | 267 | 298 | 325 | 250 | bias |
+| vreset_restore (ns) | 400 | 316 | 376 | 245 | 247 | bias |
 | vreset_level (V) | 0.62 to 0.8 | 0.699 | 0.718 | 0.776 | 0.693 | bias |
-| bias_supply (uA) | 200 at tt | 180 | 153 | 150 | 215 | bias |
+| bias_supply (uA) | 200 at tt | 180 | | | | bias |
+| bias_powerdown (nA) | 100 at tt | 6.4 | | | | bias |
 | preamp_headroom (V) | 0.3 min | 0.373 | 0.400 | 0.400 | 0.346 | preamp |
 | preamp_gain_drift (%) | 5 | 2.96 | 2.56 | 2.56 | 3.32 | preamp |
 | preamp_settling (ns) | 40 | 25.9 | 34.9 | 25.6 | 17.9 | preamp |
-| vstep_drift (%) | 0.35 | 0.244 | 0.770 (unmet) | 0.770 (unmet) | 0.298 | vstep |
-| vstep_loaded (V) | 0.219 to 0.242 at tt | 0.2303 | 0.2172 | 0.2160 | 0.2437 | vstep |
-| sampler_kept_share | 0.755 min | 0.7732 (c) | 0.7707 (c) | 0.7684 (c) | 0.7664 (c) | sampler |
-| sampler_residue (%) | 0.1 | 0.033 (c) | 0.111 (c, unmet) | 0.120 (c, unmet) | 0.175 (c, unmet) | sampler |
+| vstep_drift (%) | 0.35 | 0.237 | 0.786 (unmet) | 0.786 (unmet) | 0.306 | vstep |
+| vstep_loaded (V) | 0.219 to 0.242 at tt | 0.2377 | | | | vstep |
+| sampler_kept_share | 0.755 min | 0.7782 (c) | 0.7756 (c) | 0.7733 (c) | 0.7717 (c) | sampler |
+| sampler_residue (%) | 0.1 | 0.013 (c) | 0.136 (c, unmet) | 0.144 (c, unmet) | 0.169 (c, unmet) | sampler |
 | dac_step_sign | 1 min | 1 (c) | 1 (c) | 1 (c) | 1 (c) | trimdac |
-| dac_settling (ns) | 1 | 0.415 (c) | 0.641 (c) | 0.626 (c) | 0.282 (c) | trimdac |
-| dac_diode_charge (fC) | 0.05 | 0.107 (c, unmet) | 0.104 (c, unmet) | 0.103 (c, unmet) | 0.110 (c, unmet) | trimdac |
+| dac_settling (ns) | 1 | 0.439 (c) | 0.901 (c) | 0.653 (c) | 0.289 (c) | trimdac |
+| dac_diode_charge (fC) | 0.05 | 0.098 (c, unmet) | 0.095 (c, unmet) | 0.094 (c, unmet) | 0.100 (c, unmet) | trimdac |
 | dac_search_shift (codes) | -0.55 to -0.45 | -0.500 (e) | -0.500 (e) | -0.500 (e) | -0.500 (e) | trimcharge |
-| dac_step_mismatch (fC rms, 30 samples) | 0.15 at tt | 0.045 (e) | 0.049 (e) | 0.049 (e) | 0.041 (e) | trimcharge |
+| dac_step_mismatch (fC rms, 30 samples) | 0.15 at tt | 0.045 (e) | | | | trimcharge |
 | powerdown_light_oxide (V) | 1.32 | 1.200 (c) | 1.080 (c) | 1.080 (c) | 1.320 (c) | pdlight |
 | slicer_resolution (ns) | 2 | 1.080 | 1.676 | 1.514 | 0.738 | slicer |
 | slicer_offset (mV rms, 30 samples) | 3 at tt | 2.25 | | | | slicer |
@@ -65,20 +64,39 @@ was SIGNOFF OPEN: 23 of 36 items passed, and every row that failed stands in sig
 Rows that the specification states at tt alone were still run at every corner, and their other
 corners are shown for reference.
 (a) Supply charge in power-down with the clock running, with every slicer latch set to a rail at
-the start (Slicer latches balanced through power-down, in the design failures).
+the start (Slicer latches balanced through power-down, in the design failures). trim_sar runs
+through d_cosim and draws no supply current; its leakage and clock-gate current wait for the
+flow, which is not built.
 (b) An estimate from .noise plus kT/C, referred to the input by the kept share of a transient of
 the sampling array behind its own bias and switch drives (Cost of the noise bench, in the design
 failures).
 (c) From the block benches on the array fixture (benches/array_fixture.spice).
-(d) From the threshold bench on the threshold fixture (benches/threshold_fixture.spice). Samples
-2 and 3 give no figure, because one channel decided only ones down to the bottom of the search
-(5.19 fC in sample 2, 5.74 fC in sample 3). On the whole receiver the whole run of 9789a16 read
-4.65 to 5.86 fC. A mismatch sample on the fixture is a different die from the same sample on the
-receiver, because the draws follow the netlist's order.
-(e) Not from the whole run: `signoff sim` of the trimcharge bench at each corner on commit
-8c98982 (schematic), one trim DAC with both inputs held at 0.7 V and vstep ideal at 0.2306 V.
+(d) From the threshold bench on the threshold fixture (benches/threshold_fixture.spice), each
+sample trimmed once and measured at 1.08 and 1.32 V, -40 and 85 C. Sample 3 misses on one
+channel (Threshold drift after trim, in the design failures).
+(e) One trim DAC with both inputs held at 0.7 V and vstep ideal at 0.2306 V (trimcharge bench).
 The shift is the change of the balance point while trim_search is high, in steps of d0, and the
 sigma is that of the charge step from code 25 to code 37.
+
+The trimmed codes and the mean threshold of each threshold sample, and the codes of the receive
+runs, from the same run:
+
+| run | codes, channels 0 to 7 | mean threshold (fC) | largest distance from 12 fC (fC) |
+|---|---|---|---|
+| threshold, sample 1 | 39 33 38 43 43 39 40 38 | 11.57 | 1.44 |
+| threshold, sample 2 | 39 42 35 38 38 34 41 36 | 12.44 | 1.40 |
+| threshold, sample 3 | 37 38 38 38 38 35 40 33 | 11.29 | 2.42 |
+| threshold, sample 4 | 40 33 34 39 32 38 41 39 | 12.40 | 1.36 |
+| receive, each corner (no mismatch) | 38 on every channel | | |
+
+Every trim transient ran at 27.0 C and 1.2 V and raised done, and every later transient held its
+codes, or the post-processing would have failed.
+
+The drawn sampler (doc/sampler_layout.rst) is 441.5 um by 245.7 um. In the same run its own
+configuration found no DRC error and an LVS match, and drawn_kept_share read 0.7784, 0.7753,
+0.7730 and 0.7719 at tt, ss_hot, ss_cold and ff_cold (extracted, limit 0.755).
+
+![drawn sampler](doc/sampler.png)
 
 The noise bench's contributions, from runs of its own at each corner with the preamplifier
 before its neutralisation (0.399 fC at tt then, against 0.394 fC in the whole run):
@@ -110,12 +128,12 @@ which is the receiver of this commit).
 | block | netlist | content |
 |---|---|---|
 | bias | spice/bias.spice | beta-multiplier reference with start-up, power-down and 3-bit trim, giving vbn for the preamplifier tails, vstep for the trim DACs and vreset from a PMOS follower |
-| sampler | spice/sampler.spice | signal and reference 4 pF cap_cmim of eight channels with PMOS sampling and reset switches, and a 1 pF dummy diode |
+| sampler | spice/sampler.spice, layout/sampler.py | signal and reference 4 pF cap_cmim of eight channels with PMOS sampling and reset switches, and a 1 pF dummy diode; drawn in common centroid with gdstk |
 | preamp | spice/preamp.spice | two rsil-loaded NMOS pairs, gain about 10, the first pair neutralised by cross-coupled cap_cmim |
 | slicer | spice/slicer.spice | StrongARM with a NAND set-reset latch |
 | trimdac | spice/trimdac.spice | 6-bit complementary capacitive DAC with twelve fixed units and a half-code unit on the signal side, every unit its own instance |
 | phases | spice/phases.spice | sg13g2_stdcell clock gate, one-hot ring, switch drives, DAC steps and strobes |
-| channel, fiemux | spice/channel.spice, spice/fiemux.spice | the levels above, with estimated wire loads |
+| channel, fiemux | spice/channel.spice, spice/fiemux.spice | the levels above, with estimated wire loads of the blocks that are not drawn |
 | trim_sar | rtl/trim_sar.sv | successive-approximation trim of the eight channels' codes, on trim_clk behind its own clock gate |
 
 Device sizes come from the gm/ID tables in gmid/tables, which `make tables` rebuilds from the
@@ -143,47 +161,46 @@ which `make test` prints before the run.
 
 ## Simulation cost
 
-The whole `signoff run` of commit fb8717e took 44 wall minutes and 344 CPU minutes on the 8-core
-design machine (`.ci/run` in a fresh clone with an empty HOME, under `/usr/bin/time`), against 54
-and 414 for commit 8985469 and 81 and 572 for commit 9789a16. That is still about 1.7 times the
-200 CPU minutes that a 2-core machine can spend inside the CI limit, so the run does not fit such
-a machine. The receive and threshold benches are 84% of it.
+The whole run of commit 6bec40d (`.ci/run` in a fresh clone with an empty HOME, under
+`/usr/bin/time`, both configurations) took 43.4 wall minutes and 326 CPU minutes on the
+8-core design machine. That is within the 90 wall minutes that the project allows on such a
+machine, and no single run took more than 38.4 minutes. On a 2-core machine it would exceed
+CI's 120 minutes. The receive and threshold benches are most of it.
 
 | bench | runs | minutes a run in the whole run | `minutes` |
 |---|---|---|---|
-| receive, 3232 ns | 4 corners | 40.5 tt, 40.0 ss_hot, 41.3 ss_cold, 42.7 ff_cold | 100 |
-| threshold, on the threshold fixture, four transients of 830 ns | 4 samples at tt | 30.7 to 32.4 | 65 |
-| slicer, 26 transients of 68 to 120 ns | 4 corners and 30 samples at tt | 0.3 to 0.5 | 3 |
-| noise, with its own array transient | 4 corners | 3.3 to 3.9 | 10 |
-| sampler, on the array fixture | 4 corners | 2.7 to 3.0 | 12 |
-| vstep | 4 corners | 2.0 to 2.4 | 20 |
-| trimdac, on the array fixture | 4 corners | 1.2 to 1.4 | 5 |
-| bias, preamp, pdlight | 4 corners | 0.1 to 0.4 | 5, 5, 2 |
-
-The trimcharge bench, one trim DAC over 80 ns, is not in that run yet. It took 1.4 to 1.7 CPU
-seconds a run at the four corners in `signoff sim` on commit 8c98982, and has `minutes = 2`.
+| receive, 1000 ns trim and 3232 ns at the corner | 4 corners | 36.1 tt, 35.8 ss_hot, 37.3 ss_cold, 38.4 ff_cold | 100 |
+| threshold, 600 ns trim and four transients of 830 ns | 4 samples at tt | 29.6 to 31.8 | 80 |
+| noise, with its own array transient | 4 corners | 2.4 to 3.1 | 10 |
+| sampler, on the array fixture | 4 corners | 2.4 to 3.0 | 12 |
+| vstep | 4 corners | 1.3 to 1.5 | 20 |
+| trimdac, on the array fixture | 4 corners | 1.0 to 1.2 | 5 |
+| slicer, 26 transients of 68 to 120 ns | 4 corners and 30 samples at tt | 0.2 to 0.3 | 3 |
+| bias, preamp, pdlight | 4 corners | 0.1 to 0.3 | 5, 5, 2 |
+| trimcharge | 4 corners and 30 samples at tt | under 0.1 | 2 |
+| sampler configuration: DRC, LVS, extraction, sampler bench | 4 corners | 3.6 for the four bench runs together | 12 |
 
 These are wall times from the run folders, with each of eight runs on one of the eight cores, so
-they are close to CPU time. The receive bench is the same as in the run of 8985469, where it took
-48.5 to 52.2 minutes a run; separate runs with a few others going took 2411, 2383, 2445 and 2546
-CPU seconds at tt, ss_hot, ss_cold and ff_cold (0.75 to 0.79 CPU seconds per simulated ns), so a
-run's time depends on the load of the machine by about a fifth. The threshold bench's samples
-took 38.9 to 39.8 minutes in that run, so both long benches ran about a fifth faster this time,
-the receive bench with no change at all.
+they are close to CPU time. A receive run now holds a trim transient of 1000 ns before its 3232 ns
+at the corner, and the simulated receiver holds 96 more transistor instances than the schematic's
+1097, because the extracted sampler gives each switch finger its own device. The threshold bench
+trims in a 600 ns transient before its four extremes, and runs the one at 1.08 V and -40 C at a
+0.1 ns cap (Threshold drift after trim, in the design failures).
 
-A receive run of the 1097-transistor receiver therefore takes 40 to 43 CPU minutes, close to the
-45 minutes that the plan allows before transistors and time points must be cut. A profile of its
-first 300 ns at tt took 3129 time points and 14129 Newton iterations, 91% of the time in device
-evaluation. About five points a ns, the 0.2 ns cap, fall in the quiet half of each clock period,
+Before the trim and the drawn sampler, in the whole run of fb8717e, a receive run took 40 to 43
+minutes, close to the 45 minutes that the plan allows before transistors and time points must be
+cut. A profile of its first 300 ns at tt took 3129 time points and 14129 Newton iterations, 91%
+of the time in device evaluation. About five points a ns, the 0.2 ns cap, fall in the quiet half of each clock period,
 and 22 and 45 points go to the rising and falling clock edges and the decisions that follow them.
 At ss_cold the same profile spent 100 of 338 seconds factoring the matrix with Sparse 1.3, which
 KLU does in 9, so the bench uses KLU (Factorisation at ss_cold, in the design failures). Every
 other cut tried left the run as long or stopped it at some corner: a 1 ns step cap, looser
 tolerances (trtol=20, chgtol=1e-13), and the trapezoidal rule, undamped or damped with xmu=0.4,
 which ran 20 to 35% faster where it ran through (doc/failures.rst). The locked rows alone need
-four receive runs and four threshold samples, about 290 CPU minutes at these costs, so the
-200-minute budget cannot be reached by cutting time points. The next cut in transistors is the
-phase generator, which holds 608 of them.
+four receive runs and four threshold samples, about 290 CPU minutes at these costs, so a
+200-minute budget cannot be reached by cutting time points, and the budget is set in wall time
+on the 8-core machines instead. The next cut in transistors is the phase generator, which holds
+608 of them.
 
 The block rows run on fixtures instead of the whole receiver. The sampler, trimdac and pdlight
 benches use benches/array_fixture.spice (467 transistors): the bias block, the sampling array,
