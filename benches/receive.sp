@@ -57,7 +57,7 @@ alterparam vdd = 1.2
 reset
 option temp = 27
 save vdd temp_c done trim_search dac_code0 dac_code1 dac_code2 dac_code3 dac_code4 dac_code5 dac_code6 dac_code7 dac_code8 dac_code9 dac_code10 dac_code11 dac_code12 dac_code13 dac_code14 dac_code15 dac_code16 dac_code17 dac_code18 dac_code19 dac_code20 dac_code21 dac_code22 dac_code23 dac_code24 dac_code25 dac_code26 dac_code27 dac_code28 dac_code29 dac_code30 dac_code31 dac_code32 dac_code33 dac_code34 dac_code35 dac_code36 dac_code37 dac_code38 dac_code39 dac_code40 dac_code41 dac_code42 dac_code43 dac_code44 dac_code45 dac_code46 dac_code47
-* done rose 552 ns after the trim logic's reset on the threshold fixture at tt
+* done rose at 963 ns at ss_hot and ss_cold, 563 ns after the trim logic's reset
 tran 0.2n 1000n
 let last = length(time) - 1
 let trim_vdd = v(vdd)[last]
