@@ -16,9 +16,8 @@ atrim_sense [trim_clk word_clk rst_n pwrdn start data7 data6 data5 data4 data3 d
 + data_a0] trim_sense
 .model trim_sense adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1p fall_delay=1p)
 
-* Once trimmed, rst_n holds the clock, word_clk and decisions away from d_cosim. A decision that
-* reached d_cosim while its slicer was still regenerating stopped a transient on a time step too
-* small, and d_cosim cannot abandon a time step.
+* Once trimmed, rst_n holds the clock, word_clk and decisions away from d_cosim, because the trim
+* logic has nothing to do then.
 atrim_gate_trim_clk [trim_clk_a rst_n_d] trim_clk_in trim_gate
 atrim_gate_word [word_a rst_n_d] word_in trim_gate
 atrim_gate_data0 [data_a0 rst_n_d] data_in0 trim_gate
