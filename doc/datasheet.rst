@@ -54,10 +54,15 @@ Operation
 ---------
 
 Phase k is the bit period that starts at the k-th rising edge of ``clk`` after the phase ring
-has started; the light of bit k must arrive within it. Channel k's switches follow the clock's
-rising edges with the delay of three gates, 0.39 ns at tt and 0.63 ns at ss_cold (schematic,
-phases driver run at each corner), so a bit's boundary is best placed that much after the
-rising edge. Benches place it on the edge, which is the conservative case.
+has started; the light of bit k must arrive within it. If ``pwrdn`` falls while ``clk`` is low,
+the ring starts at the next rising edge of ``clk``. If it falls while ``clk`` is high, the ring
+can start at once, with a short first phase; it is then one bit ahead of a count of rising
+edges from the release, and every word is rotated by one bit against that count. Releasing
+``pwrdn`` while ``clk`` is low avoids this.
+
+Channel k's switches follow the clock's rising edges after the delay of the clock gate, the
+select and the switch drive, so a bit's boundary is best placed that much after the rising
+edge. Benches place it on the edge, which is the conservative case.
 
 A channel keeps a share f of its own bit and the photodiode keeps the rest, which goes to the
 next channel. A long run of ones samples the full charge, a one after zeros samples fQ and a

@@ -13,9 +13,11 @@ Slow switch edges
    first part of each bit then went to the previous channel, which costs about
    (1 - a)^2 d/T of the kept share. Cause: a 3-high PMOS stack in the select, and the latches
    loading clk_b. Fix: the latches take their own clock inverter, the select is an a22oi and
-   power-down enters in a nand2_2, giving 0.39 ns at tt and 0.63 ns at ss_cold. A
+   power-down enters in a nand2_2, which cut the delay by about a fifth at both corners. A
    nand2-nand2-nand3 select was tried and was slower (0.60 and 0.97 ns) with the gap inverted
-   at ss_cold.
+   at ss_cold. The drive changed again when one inv_16 came to drive a channel's sampling
+   switches and the next channel's reset switches. No bench measures the delay since, so the
+   datasheet had kept this cut's figures, 9 to 15% low; it now gives none.
 
 A dangling select input
    Channel 6's select was left on the net p6 after the ring's sixth output had been renamed
