@@ -16,8 +16,8 @@ Slow switch edges
    power-down enters in a nand2_2, which cut the delay by about a fifth at both corners. A
    nand2-nand2-nand3 select was tried and was slower (0.60 and 0.97 ns) with the gap inverted
    at ss_cold. The drive changed again when one inv_16 came to drive a channel's sampling
-   switches and the next channel's reset switches. No bench measures the delay since, so the
-   datasheet had kept this cut's figures, 9 to 15% low; it now gives none.
+   switches and the next channel's reset switches. No bench has measured the delay since, so
+   the datasheet kept this cut's figures after that change; it now gives none.
 
 A dangling select input
    Channel 6's select was left on the net p6 after the ring's sixth output had been renamed
