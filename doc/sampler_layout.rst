@@ -14,9 +14,10 @@ Floorplan
 ---------
 
 The 65 cap_cmim units of 25.77 um square stand in a grid of 5 rows by 13 columns, inside a ring
-of 40 dummy units whose plates are both on vss. The unit pitch is 29.5 um across and 27.5 um up,
-which leaves each unit's top plate tab, its TopVia1 and the stack down to Metal4 in the gap on
-its right. The diode dummy (dref) is the centre unit. Every hold capacitor is four units in two
+of 40 dummy units whose plates are both on vss. The unit pitch is 29.5 um across and 27.6 um up.
+The gap on the right of each unit holds its top plate tab, its TopVia1 and the stack down to
+Metal4. Between two rows the 26.97 um Metal5 bottom plates stand 0.63 um apart, above the 0.6 um
+that the kit's rule M5.f asks beside a line wider than 10 um over a run of more than 10 um. The diode dummy (dref) is the centre unit. Every hold capacitor is four units in two
 pairs mirrored through the centre, so its centroid is the centre unit. Each channel's signal and
 reference units alternate up a column and down the mirrored column. Channels 6 and 7 use the
 centre column and the spare pairs of the top and bottom rows.
@@ -48,7 +49,8 @@ port is labelled on its Metal3 track in the top cell, and so is dref, which the 
 Figures
 -------
 
-The whole ``signoff run signoff/sampler.toml`` of commit bbb57bb passed: no DRC error, an LVS
+The whole ``signoff run signoff/sampler.toml`` of commit bbb57bb, whose rows stood 27.5 um apart
+where they stand 27.6 um apart now, passed: no DRC error, an LVS
 match of 49 devices and 27 ports (parallel fingers and units merged, and the 40 ring dummies
 dropped as shorted), and drawn_kept_share at its four corners. The sampler bench ran on the
 array fixture with the extracted sampler and the bias block, trim DACs and preamplifiers as
@@ -67,17 +69,18 @@ ff_cold  0.7719                 0.7664                 0.169%
 The limit of drawn_kept_share is 0.755. The residue row (0.1%) belongs to the receiver's
 configuration and stays open there.
 
-The cell is 441.5 um by 245.7 um (0.108 mm2). The array with its ring is 440.0 um by 192.0 um
-(0.084 mm2), and the switch row with its two channels adds 53.8 um of height (0.024 mm2). The
-capacitances below are the extraction's wiring capacitance (``signoff extract``, capacitance
-only), to every other net, beside the estimated loads that the schematic simulations carried.
+The cell is 441.5 um by 246.3 um (0.109 mm2). The array with its ring is 440.0 um by 192.6 um
+(0.085 mm2), and the switch row with its two channels adds 53.8 um of height (0.024 mm2). The
+capacitances below are the wiring capacitance of the present layout, to every other net, in the
+netlist that ``signoff run signoff/sampler.toml --only drc,lvs,pex`` extracted (capacitance
+only), beside the estimated loads that the schematic simulations carried.
 The switches' junction and gate capacitances are in their models and not included.
 
 =================  =========  ===========================================
 net                extracted  estimate in the schematic simulations
 =================  =========  ===========================================
 iph                53.8 fF    20 fF
-dref               84.2 fF    none
+dref               84.1 fF    none
 sw_b0 to sw_b7     13 to 25   40 fF each
 s0 to s7, r0 to    106 to     15 fF each in the fixtures' channel loads,
 r7                 149 fF     which stay
@@ -91,7 +94,7 @@ of the 1 pF diode.
 
 The receiver's configuration simulates the sampler extracted in every bench that holds it. Single
 runs of its benches at tt (``signoff sim signoff/fiemux.toml BENCH --corner tt`` on the layout of
-bbb57bb, extracted sampler, other blocks schematic) read:
+bbb57bb, with rows 27.5 um apart, extracted sampler, other blocks schematic) read:
 
 =========  ==========================================  ===========  ==========================
 bench      figure                                      extracted    schematic, whole run of

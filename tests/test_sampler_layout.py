@@ -56,6 +56,26 @@ def test_every_port_and_dref_is_labelled_in_the_top_cell():
     assert set(sampler.PORTS) | {"dref"} <= texts
 
 
+def test_metal5_plates_keep_the_wide_line_space():
+    # the kit's M5.f: 0.6 um beside a line wider than 10 um over a run of more than 10 um
+    top = sampler.build()["sampler"]
+    plates = []
+    for polygon in top.get_polygons(layer=sampler.METAL5[0], datatype=sampler.METAL5[1]):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        if x1 - x0 > 10 and y1 - y0 > 10:
+            plates.append((x0, y0, x1, y1))
+    assert len(plates) == sampler.ROWS * sampler.COLUMNS
+    gaps = []
+    for a in plates:
+        for b in plates:
+            if b[1] > a[3] and min(a[2], b[2]) - max(a[0], b[0]) > 10:
+                gaps.append(b[1] - a[3])
+            if b[0] > a[2] and min(a[3], b[3]) - max(a[1], b[1]) > 10:
+                gaps.append(b[0] - a[2])
+    assert gaps
+    assert min(gaps) >= 0.6 - 1e-9
+
+
 def test_wrong_arguments_fail():
     result = subprocess.run([sys.executable, str(ROOT / "layout/sampler.py"), "out.txt"],
                             capture_output=True, text=True)
