@@ -49,8 +49,8 @@ port is labelled on its Metal3 track in the top cell, and so is dref, which the 
 Figures
 -------
 
-The whole ``signoff run signoff/sampler.toml`` of commit bbb57bb, whose rows stood 27.5 um apart
-where they stand 27.6 um apart now, passed: no DRC error, an LVS
+The whole ``signoff run signoff/sampler.toml`` of commit fe8907d (in ``.ci/run``, in a fresh clone)
+passed on the present layout: no DRC error, an LVS
 match of 49 devices and 27 ports (parallel fingers and units merged, and the 40 ring dummies
 dropped as shorted), and drawn_kept_share at its four corners. The sampler bench ran on the
 array fixture with the extracted sampler and the bias block, trim DACs and preamplifiers as
@@ -60,9 +60,9 @@ fb8717e on the same fixture.
 =======  =====================  =====================  ===================
 corner   kept share, extracted  kept share, schematic  residue, extracted
 =======  =====================  =====================  ===================
-tt       0.7784                 0.7732                 0.014%
-ss_hot   0.7753                 0.7707                 0.135%
-ss_cold  0.7730                 0.7684                 0.143%
+tt       0.7784                 0.7732                 0.013%
+ss_hot   0.7753                 0.7707                 0.136%
+ss_cold  0.7730                 0.7684                 0.144%
 ff_cold  0.7719                 0.7664                 0.169%
 =======  =====================  =====================  ===================
 

@@ -93,8 +93,10 @@ Every trim transient ran at 27.0 C and 1.2 V and raised done, and every later tr
 codes, or the post-processing would have failed.
 
 The drawn sampler (doc/sampler_layout.rst) is 441.5 um by 246.3 um. Its rows stood 27.5 um
-apart in the run of 6bec40d and 27.6 um now. In that run its own configuration found no DRC error and an LVS match, and drawn_kept_share read 0.7784, 0.7753,
-0.7730 and 0.7719 at tt, ss_hot, ss_cold and ff_cold (extracted, limit 0.755).
+apart in the run of 6bec40d and 27.6 um now. In that run its own configuration found no DRC
+error and an LVS match, and drawn_kept_share read 0.7784, 0.7753, 0.7730 and 0.7719 at tt,
+ss_hot, ss_cold and ff_cold (extracted, limit 0.755). The whole run of fe8907d, on the present
+layout, read the same four figures, no DRC error and an LVS match.
 
 ![drawn sampler](doc/sampler.png)
 
