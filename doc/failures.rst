@@ -594,6 +594,15 @@ Coupling between the column lines
    Fix: the lines are 6 um apart, which gave 25 fF between s0 and r0 and left 11 fF between r0
    and s1, most of it from their neighbouring tracks in the channel below the array.
 
+Metal5 plates too close between rows
+   With the rows 27.5 um apart, the 26.97 um Metal5 bottom plates of two rows stood 0.53 um
+   apart over about 21 um between the straps of each column, 90 places under the 0.6 um of
+   the kit's rule M5.f beside a line wider than 10 um. The kit's KLayout deck reports none of
+   them, so the sign-off DRC passed; a flat space check of merged Metal5 found them. The plates
+   already enclose the MIM by the kit's minimum and cannot shrink. Fix: rows 27.6 um apart
+   (0.63 um between plates), and a pytest that fails under 0.6 um between facing plates. This
+   is layout geometry, not a simulation.
+
 Opposite sides facing across the rows
    A placement that alternated signal and reference along the rows as well as up the columns
    put each unit beside the other side of the next channel. On the extracted array the sampler

@@ -17,8 +17,9 @@ The 65 cap_cmim units of 25.77 um square stand in a grid of 5 rows by 13 columns
 of 40 dummy units whose plates are both on vss. The unit pitch is 29.5 um across and 27.6 um up.
 The gap on the right of each unit holds its top plate tab, its TopVia1 and the stack down to
 Metal4. Between two rows the 26.97 um Metal5 bottom plates stand 0.63 um apart, above the 0.6 um
-that the kit's rule M5.f asks beside a line wider than 10 um over a run of more than 10 um. The diode dummy (dref) is the centre unit. Every hold capacitor is four units in two
-pairs mirrored through the centre, so its centroid is the centre unit. Each channel's signal and
+that the kit's rule M5.f asks beside a line wider than 10 um over a run of more than 10 um. The
+diode dummy (dref) is the centre unit. Every hold capacitor is four units in two pairs
+mirrored through the centre, so its centroid is the centre unit. Each channel's signal and
 reference units alternate up a column and down the mirrored column. Channels 6 and 7 use the
 centre column and the spare pairs of the top and bottom rows.
 
@@ -71,10 +72,10 @@ configuration and stays open there.
 
 The cell is 441.5 um by 246.3 um (0.109 mm2). The array with its ring is 440.0 um by 192.6 um
 (0.085 mm2), and the switch row with its two channels adds 53.8 um of height (0.024 mm2). The
-capacitances below are the wiring capacitance of the present layout, to every other net, in the
-netlist that ``signoff run signoff/sampler.toml --only drc,lvs,pex`` extracted (capacitance
-only), beside the estimated loads that the schematic simulations carried.
-The switches' junction and gate capacitances are in their models and not included.
+capacitances below are the wiring capacitance to every other net in the netlist that the whole
+run of fe8907d extracted from the present layout (capacitance only), beside the estimated loads
+that the schematic simulations carried. The switches' junction and gate capacitances are in
+their models and not included.
 
 =================  =========  ===========================================
 net                extracted  estimate in the schematic simulations

@@ -44,7 +44,7 @@ TOP_PLATE = (0.285, 25.485)
 
 # array pitch: columns leave room for the top plate tabs and their via stacks; rows leave
 # 0.63 um between the 26.97 um Metal5 plates, above the 0.6 um that the kit asks beside a line
-# wider than 10 um over a run of more than 10 um (Mn.f)
+# wider than 10 um over a run of more than 10 um (M5.f)
 PITCH_X = 29.5
 PITCH_Y = 27.6
 ROWS = 7
